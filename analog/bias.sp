@@ -1,0 +1,94 @@
+* ------------------------------------------------------------------
+* bias.sp  constant-gm bias reference with start-up
+* ------------------------------------------------------------------
+.subckt bias vin vss en_h ib_ea ib_dac ib_ffa ib_sum ib_ss bias_ok_h
+
+* ------------------------------------------------------------------
+* Enable complement
+* ------------------------------------------------------------------
+* Six equal diodes put vhi near 0.74 VIN at a few nA, so en_b stays
+* under 3.3 V at VIN 3.6 V with no PMOS gate tied to VSS.
+xdc6  vin       vin       vhi       vss       sg13_hv_nmos w=2u   l=1u   ng=1     ; nA at 3.6 V, pA cold
+xdc5  vhi       vhi       tap4      vss       sg13_hv_nmos w=2u   l=1u   ng=1
+xdc4  tap4      tap4      tap3      vss       sg13_hv_nmos w=2u   l=1u   ng=1
+xdc3  tap3      tap3      tap2      vss       sg13_hv_nmos w=2u   l=1u   ng=1
+xdc2  tap2      tap2      tap1      vss       sg13_hv_nmos w=2u   l=1u   ng=1
+xdc1  tap1      tap1      vss       vss       sg13_hv_nmos w=2u   l=1u   ng=1
+* holds vhi while en_b charges, the chain itself is only nA
+xcvhi vhi       vss                           cap_cmim     w=12u  l=12u
+
+xmpeb en_b      en_h      vhi       vhi       sg13_hv_pmos w=1u   l=1u   ng=1
+xmneb en_b      en_h      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+
+* ------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------
+* one switch under both branches, so its drop cancels in I*R
+xmp1  nb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
+xmp2  pb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
+xmn1  nb        nb        src       vss       sg13_hv_nmos w=4u   l=2u   ng=1
+xmn2  pb        nb        res       vss       sg13_hv_nmos w=32u  l=2u   ng=8     ; K = 8
+xr1   res       rm        vss                 rppd         w=1u   l=128u          ; sets 2 uA a branch
+xmr   rm        vr        src       vss       sg13_hv_nmos w=0.5u l=2.5u ng=1     ; triode, cancels the PTAT slope
+xmsw  src       en_h      vss       vss       sg13_hv_nmos w=8u   l=0.6u ng=2
+xmnr  nb        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+
+* triode gate, three diodes above VSS
+xmvr  vr        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xdv3  vr        vr        vr2       vss       sg13_hv_nmos w=1u   l=2u   ng=1
+xdv2  vr2       vr2       vr1       vss       sg13_hv_nmos w=1u   l=2u   ng=1
+xdv1  vr1       vr1       vss       vss       sg13_hv_nmos w=1u   l=2u   ng=1
+xdvr  vr        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+
+* ------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------
+* Weak pull-up from en_h, gate on nb so it weakens once the core runs.
+* A PMOS from VIN with its gate low would hold VIN gate to source.
+xmsu  st        nb        en_h      en_h      sg13_hv_pmos w=0.5u l=100u ng=1     ; 0.1 to 0.2 uA from en_h
+xmsd  st        vr        vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xmsr  st        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xmsi  pb        st        nb        vss       sg13_hv_nmos w=0.5u l=2u   ng=1     ; small, limits overshoot
+
+* ------------------------------------------------------------------
+* Cascode bias
+* ------------------------------------------------------------------
+xmcb  pcas      pcas      vin       vin       sg13_hv_pmos w=1u   l=8u   ng=1     ; weak, leaves 0.3 V on the mirrors
+xncb  pcas      nb        src       vss       sg13_hv_nmos w=1u   l=2u   ng=1
+
+* ------------------------------------------------------------------
+* Outputs
+* ------------------------------------------------------------------
+xmoa  da        pb        vin       vin       sg13_hv_pmos w=10u  l=4u   ng=5
+xmca  ib_ea     pcas      da        vin       sg13_hv_pmos w=10u  l=1u   ng=5
+xmod  dd        pb        vin       vin       sg13_hv_pmos w=10u  l=4u   ng=5
+xmcd  ib_dac    pcas      dd        vin       sg13_hv_pmos w=10u  l=1u   ng=5
+xmof  df        pb        vin       vin       sg13_hv_pmos w=10u  l=4u   ng=5
+xmcf  ib_ffa    pcas      df        vin       sg13_hv_pmos w=10u  l=1u   ng=5
+xmos  ds        pb        vin       vin       sg13_hv_pmos w=10u  l=4u   ng=5
+xmcs  ib_sum    pcas      ds        vin       sg13_hv_pmos w=10u  l=1u   ng=5
+xmot  dt        pb        vin       vin       sg13_hv_pmos w=2u   l=4u   ng=1
+xmct  ib_ss     pcas      dt        vin       sg13_hv_pmos w=2u   l=1u   ng=1
+
+* ------------------------------------------------------------------
+* Bias good
+* ------------------------------------------------------------------
+* delay and supply check
+xmk1  ka        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xmkd  ka        ck        ck        vin       sg13_hv_pmos w=0.5u l=20u  ng=1     ; trip near VIN 2.4 V
+xnk1  ck        nb        src       vss       sg13_hv_nmos w=1u   l=4u   ng=1
+xnkr  ck        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xcck  ck        vss                           cap_cmim     w=14u  l=14u           ; about 1 us delay
+
+* inverter, clamped by en_h
+xmy1  ya        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xny2  ya        en_h      yb        vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xny3  yb        ck        vss       vss       sg13_hv_nmos w=0.5u l=3u   ng=1
+
+* output, clamped by en_h
+xmo1  oa        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xno2  oa        en_h      bias_ok_h vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xno3  bias_ok_h yb        vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xno4  bias_ok_h en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+
+.ends bias

@@ -1,0 +1,34 @@
+*------------------------------------------------------------------------------
+* ldo_core.sp  analog core of the regulator
+*------------------------------------------------------------------------------
+* pg/pgate and vfb/vfbe are one net each in the IP. They are separate
+* ports only so that a testbench can break the loop there.
+.subckt ldo_core vin vaon vss vref vout en cal eq strobe ssrel
++ trim4 trim3 trim2 trim1 trim0 cmp bias_ok pg pgate vfb vfbe
+
+* reference currents
+xbias vin vss en_h ib_ea ib_dac ib_ffa ib_sum ss bias_ok_h bias
+
+* up-shifted controls
+xlsen  vin vaon vss en     en_h     en_hb     ls_up
+xlscal vin vaon vss cal    cal_h    cal_hb    ls_up
+xlseq  vin vaon vss eq     eq_h     eq_hb     ls_up
+xlsstr vin vaon vss strobe strobe_h strobe_hb ls_up
+xlsssr vin vaon vss ssrel  ssrel_h  ssrel_hb  ls_up
+
+* error amplifier and trim
+xea  vin vss vref vfbe ss eo eo_s mir fold_a fold_b ib_ea cal_h cal_hb eq_h eq_hb ea
+xdac vaon vss fold_a fold_b ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
+xss  vin vss cal_h cal_hb ssrel_hb ss softstart
+
+* pass path
+xffa  vin vss ib_ffa pg cal_h ffa
+xsum  vin vss eo_s pg vout ib_sum en_h cal_h sum_drv
+xpass vin pgate vout pass
+xdiv  vout vfb vss divider
+
+* offset read-out
+xcmp  vin vss eo mir strobe_h cal_h en_h cal_hb en_hb cmp_h comparator
+xlscm vin vaon vss cmp_h     cmp     ls_down
+xlsbo vin vaon vss bias_ok_h bias_ok ls_down
+.ends ldo_core

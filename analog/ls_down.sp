@@ -1,0 +1,26 @@
+* ------------------------------------------------------------------
+* ls_down.sp  VIN-domain level to VAON logic
+* ------------------------------------------------------------------
+.subckt ls_down vin vaon vss in_h out
+
+* ------------------------------------------------------------------
+* Input inverter
+* ------------------------------------------------------------------
+* Both devices are hv and powered from VAON. A high in_h sits above
+* VAON, so the PMOS is off and no static current flows in either state.
+* Rated lengths, because in_h reaches VIN while CAL is high.
+xmip  inb       in_h      vaon      vaon      sg13_hv_pmos w=2u   l=0.5u ng=1
+xmin  inb       in_h      vss       vss       sg13_hv_nmos w=1u   l=0.6u ng=1
+
+* VIN absent
+* Holds inb at VAON when VIN is down, so out stays low even if the
+* undriven in_h drifts a little. With VIN present its gate sits above VAON.
+xmvp  inb       vin       vaon      vaon      sg13_hv_pmos w=2u   l=0.5u ng=1
+
+* ------------------------------------------------------------------
+* Output
+* ------------------------------------------------------------------
+xmop  out       inb       vaon      vaon      sg13_lv_pmos w=0.6u l=0.13u ng=1
+xmon  out       inb       vss       vss       sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+.ends ls_down

@@ -1,0 +1,60 @@
+* system.sp  whole regulator with its logic, start-up and load plateaus
+*------------------------------------------------------------------------------
+* Include
+*------------------------------------------------------------------------------
+.include $ROOT/analog/ldo_core.sp
+.include $ROOT/analog/tomtit_rail.sp
+
+*------------------------------------------------------------------------------
+* Supplies, reference, clock and enable
+*------------------------------------------------------------------------------
+* VIN and VAON ramp up in 2 us from zero, so the run starts from a real
+* power-up with no operating point. EN rises at 5 us. Load: 24 kOhm
+* (50 uA) throughout, plus 0.95 mA from 32 to 37 us and 4.95 mA from 37
+* to 42 us, so the plateaus are 1 mA, 5 mA and 50 uA, each 5 us long.
+vvin  vin  0 pwl(0 0 2u {vdd})
+vvaon vaon 0 pwl(0 0 2u {vaon})
+vvref vref_src 0 0.6
+rvref vref_src vref 10k
+cvref vref 0 1p
+
+* 1 pF of pad and wiring on CLK and EN; ngspice stalled on the clock
+* edges without it
+vclk_s clk_s 0 pulse(0 {vaon} 0.5u 5n 5n 495n 1u)
+rclk   clk_s clk 1k
+cclk   clk   0   1p
+ven_s  en_s  0 pwl(0 0 5u 0 5.005u {vaon})
+ren    en_s  en  1k
+cen    en    0   1p
+
+*------------------------------------------------------------------------------
+* DUT and load
+*------------------------------------------------------------------------------
+xdut vin vaon 0 vref clk en vout ready trim4 trim3 trim2 trim1 trim0 tomtit_rail
+xcload vout 0 cap_cmim w=816u l=816u
+vsense vout vload 0
+rload  vload 0 24k
+iload  vload 0 pwl(0 0 32u 0 32.1u 0.95m 37u 0.95m 37.1u 4.95m 42u 4.95m 42.1u 0)
+
+*------------------------------------------------------------------------------
+* Control
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vout vin en ready xdut.eq xdut.strobe xdut.cal vvin#branch vsense#branch
+tran 5n 47u uic
+let vout_v         = v(vout)
+let en_v           = v(en)
+let ready_v        = v(ready)
+let eq_v           = v(xdut.eq)
+let strobe_v       = v(xdut.strobe)
+let cal_v          = v(xdut.cal)
+let supply_current = -vvin#branch
+let load_current   = vsense#branch
+wrdata system.dat vout_v en_v ready_v eq_v strobe_v cal_v supply_current load_current
+echo "simulated_us = 47"
+.endc
+.end

@@ -1,0 +1,84 @@
+# tomtit-rail
+
+tomtit-rail is a capless 1.2 V core regulator for a microcontroller on IHP
+SG13G2. A PMOS pass device runs from VIN (2.7 V to 3.6 V) into 1 nF of
+on-chip cap_cmim and a 50 uA to 5 mA load. Its gate is held by a diode
+replica of the pass device and driven by a flipped voltage follower, and a
+feedforward amplifier adds the small extra gate ripple that cancels the pass
+device's drain conductance, so VIN ripple near 1 MHz is rejected where a
+plain loop has run out of gain. The error amplifier's offset is nulled at
+every power-up by a 5-bit trim in its folded branches, set by a
+successive-approximation search that reads the amplifier through a
+StrongARM comparator.
+
+## 1. Block diagram
+
+The blocks meet at the pass gate (PG) as drawn below. Each block is one
+hand-written SPICE subcircuit in `analog/`; the logic is
+`rtl/sar_cal.sv`.
+
+```
+ VIN ───┬──────────┬──────────────┬────────────────┬────────────┐
+        │          │              │                │            │
+      bias       ffa ──iff──►  ┌──┴───────────┐  pass (1:10) ◄──┤
+    (BIAS_OK)      ▲ AC        │ sum_drv      │ PG              │
+        │          └── VIN     │ replica  casc├──► gate         │
+ VREF ─►ea◄── VFB ─────────┐   │ diode    Mc  │    │            │
+   ▲   │ eo ──[iso]──► eo_s├──►│ gate    src ─┼────┼── VOUT ────┤
+   │   └─ mir              │   └──────────────┘    │  divider  cmim 1 nF
+ trim_dac  │  ┌ comparator ┘                       └─ VFB ─────► ea
+   ▲       └──┤ (eo vs mir) ── ls_down ──► CMP                  load
+   │          └─ STROBE_H ◄── ls_up ◄── STROBE
+ TRIM[4:0] ◄─── sar_cal (VAON domain, CLK 1 MHz, EN) ──► CAL EQ STROBE SSREL READY
+ softstart ──► ea soft-start input
+```
+
+## 2. Pins
+
+The IP's pins are listed below. Logic-level pins swing between VSS and
+VAON.
+
+| Pin | Dir | Range | Function |
+|---|---|---|---|
+| VIN | supply | 2.7 to 3.6 V | regulator supply |
+| VAON | supply | 1.08 to 1.32 V | always-on logic supply |
+| VSS | ground | 0 | |
+| VREF | in | 0.6 V | reference, from a source impedance of 10 kOhm |
+| CLK | in | VAON | 1 MHz calibration clock |
+| EN | in | VAON | enable, asynchronous, active high |
+| VOUT | out | 1.2 V | 50 uA to 5 mA, with 1 nF cap_cmim |
+| READY | out | VAON | high 25 us after EN, once calibrated and the soft start is over |
+| TRIM[4:0] | out | VAON | trim code, for test |
+
+## 3. Results
+
+RESULTS_HERE
+
+## 4. Tools and set-up
+
+The project needs the machine's EDA tools on PATH: `signoff` (the sign-off
+command), ngspice, Yosys with read_slang, Icarus Verilog, Tcl 8.6 and GNU
+make, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` judges every
+figure against the locked limits of the specification; the last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the logic to the kit's standard cells and runs the whole regulator at tt_3v3_27C, printing its figures |
+| `make test` | the project's own tests (measurement scripts, netlist pin order, Icarus bench of the logic), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+
+`.ci/run` installs what is missing and runs `make test`.
+
+## 5. Files
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one subcircuit a block; `ldo_core.sp` and `tomtit_rail.sp` are the levels above |
+| `rtl/` | calibration and sequencing logic |
+| `benches/` | ngspice testbenches and their Tcl measurement scripts |
+| `scripts/`, `mk/` | synthesis and netlisting |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | own tests; `tests/cases/` holds their inputs |
+| `doc/` | design review and design notes |
