@@ -42,23 +42,19 @@ xmnd  bias bias vss vss sg13_hv_nmos w=10u l=2u ng=2
 xmnp  pd   bias vss vss sg13_hv_nmos w=10u l=2u ng=2
 xmpd  pd   pd   vin vin sg13_hv_pmos w=4u  l=2u ng=1
 
-* Ib into PG and the equal bleed from VOUT, 75 uA
-* Raised from 50 uA: with 50 uA the undershoot was 107 mV at ff_3v6_105C,
-* where Mc's gm at the 0.5 mA load was too low for a 100 ns step.
+* Ib into PG and the equal bleed from VOUT, 50 uA
 xmib0 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
 xmib1 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
-xmib2 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
 xmbl0 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
 xmbl1 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
-xmbl2 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
 
 * cascode bias current 2 uA, park current 0.5 uA
 xmik vcasc pd vin vin sg13_hv_pmos w=1.6u l=2u ng=1
 xmip vpark pd vin vin sg13_hv_pmos w=0.4u l=2u ng=1
 
 * eo_s park near Mc's threshold during calibration
-* The park diode is Mc scaled 1:100 at 0.5 uA, so Mc carries about 50 uA,
-* below the bleed, with VOUT near zero and the pass device held off.
+* The park diode is Mc scaled 1:100 at 0.5 uA, so Mc carries about Ib
+* with VOUT near zero and the pass device held off.
 xmpk  vpark vpark vss vss sg13_hv_nmos w=20u l=0.5u ng=2
 xswpk eo_s  cal_h vpark vss sg13_hv_nmos w=4u l=0.6u ng=1
 

@@ -36,7 +36,7 @@ foreach load 50u 5m
   let margin_pc = abs(@n.xcore.xea.xmp6.nsg13_hv_pmos[vds]) - @n.xcore.xea.xmp6.nsg13_hv_pmos[vdss]
   let margin_nc = abs(@n.xcore.xea.xmca.nsg13_hv_nmos[vds]) - @n.xcore.xea.xmca.nsg13_hv_nmos[vdss]
   let gm_rep = @n.xcore.xsum.xmr.nsg13_hv_pmos[gm]
-  let c_pg = 10*@n.xcore.xpass.xm0.nsg13_hv_pmos[cgg] + @n.xcore.xsum.xmr.nsg13_hv_pmos[cgg] + 5*@n.xcore.xsum.xmk0.nsg13_hv_nmos[cjd] + 3*@n.xcore.xsum.xmib0.nsg13_hv_pmos[cjd] + 150e-15
+  let c_pg = 10*@n.xcore.xpass.xm0.nsg13_hv_pmos[cgg] + @n.xcore.xsum.xmr.nsg13_hv_pmos[cgg] + 5*@n.xcore.xsum.xmk0.nsg13_hv_nmos[cjd] + 2*@n.xcore.xsum.xmib0.nsg13_hv_pmos[cjd] + 150e-15
   let pg_pole = gm_rep/(2*pi*c_pg)
   echo "pg_pole_{$load}_hz = $&pg_pole"
   echo "vin_minus_eos_{$load} = $&head_eos"
