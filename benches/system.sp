@@ -9,9 +9,10 @@
 * Supplies, reference, clock and enable
 *------------------------------------------------------------------------------
 * VIN and VAON ramp up in 2 us from zero, so the run starts from a real
-* power-up with no operating point. EN rises at 5 us. Load: 24 kOhm
-* (50 uA) throughout, plus 0.95 mA from 32 to 37 us and 4.95 mA from 37
-* to 42 us, so the plateaus are 1 mA, 5 mA and 50 uA, each 5 us long.
+* power-up with no operating point. EN rises at 5 us and READY about
+* 27.5 us later. Load: 24 kOhm (50 uA) throughout, plus 0.95 mA from 37
+* to 42 us and 4.95 mA from 42 to 47 us, so the plateaus are 1 mA, 5 mA
+* and 50 uA, each 5 us long.
 vvin  vin  0 pwl(0 0 2u {vdd})
 vvaon vaon 0 pwl(0 0 2u {vaon})
 vvref vref_src 0 0.6
@@ -34,18 +35,23 @@ xdut vin vaon 0 vref clk en vout ready trim4 trim3 trim2 trim1 trim0 tomtit_rail
 xcload vout 0 cap_cmim w=816u l=816u
 vsense vout vload 0
 rload  vload 0 24k
-iload  vload 0 pwl(0 0 32u 0 32.1u 0.95m 37u 0.95m 37.1u 4.95m 42u 4.95m 42.1u 0)
+iload  vload 0 pwl(0 0 37u 0 37.1u 0.95m 42u 0.95m 42.1u 4.95m 47u 4.95m 47.1u 0)
 
 *------------------------------------------------------------------------------
 * Control
 *------------------------------------------------------------------------------
+* 10 fF from every node to ground, a wiring estimate. Without it the
+* transient stopped with "timestep too small" a few ns after a clock edge
+* at every corner tried; with 1 fF it still stopped.
+.option cshunt=1e-14
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vout vin en ready xdut.eq xdut.strobe xdut.cal vvin#branch vsense#branch
-tran 5n 47u uic
+tran 5n 52u uic
 let vout_v         = v(vout)
 let en_v           = v(en)
 let ready_v        = v(ready)
@@ -55,6 +61,6 @@ let cal_v          = v(xdut.cal)
 let supply_current = -vvin#branch
 let load_current   = vsense#branch
 wrdata system.dat vout_v en_v ready_v eq_v strobe_v cal_v supply_current load_current
-echo "simulated_us = 47"
+echo "simulated_us = 52"
 .endc
 .end

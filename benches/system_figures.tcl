@@ -6,8 +6,8 @@ set root [pwd]
 source [file join $root benches lib waves.tcl]
 
 # Load steps of benches/system.sp: plateaus end at these times (s).
-set system_first_step 32e-6
-set system_plateaus   {1m 37e-6 5m 42e-6 50u 47e-6}
+set system_first_step 37e-6
+set system_plateaus   {1m 42e-6 5m 47e-6 50u 52e-6}
 
 # Figures of one run, from the columns of its waveform file.
 # Times in seconds in, microseconds and millivolts out.
@@ -53,11 +53,12 @@ proc system_figures {columns vaon} {
     set load   [waves::average $time [waves::column $columns load_current] [expr {$last - 1e-6}] $last]
     dict set figures iq_ua [expr {1e6 * ($supply - $load)}]
 
-    # EQ and STROBE never switch together
+    # No EQ edge comes near a STROBE rise. STROBE's fall and the next
+    # bit's EQ rise share an edge by design: the SR latch holds the result.
     set eq_edges     [concat [waves::edges $time [waves::column $columns eq_v] $half rise] \
                              [waves::edges $time [waves::column $columns eq_v] $half fall]]
-    set strobe_edges [concat [waves::edges $time [waves::column $columns strobe_v] $half rise] $strobe_falls]
-    dict set figures eq_strobe_separation_ns [expr {1e9 * [waves::least_separation $eq_edges $strobe_edges]}]
+    set strobe_rises [waves::edges $time [waves::column $columns strobe_v] $half rise]
+    dict set figures eq_strobe_separation_ns [expr {1e9 * [waves::least_separation $eq_edges $strobe_rises]}]
     return $figures
 }
 

@@ -118,3 +118,77 @@ Fix
    1 pF of pin capacitance on VREF in every bench. The cal script now
    checks that each stop happened at its planned time and that the
    transient reached its end, and fails otherwise.
+
+4. Load step
+============
+
+4.1 Undershoot above the limit at the fast corner
+-------------------------------------------------
+
+Symptom
+   ``undershoot_mv`` was 84.5 mV at tt_3v3_27C, 71.3 mV at ss_2v7_m40C
+   and 107.2 mV at ff_3v6_105C against 100 mV (load_step, three
+   corners).
+Cause
+   At 105 C Mc's transconductance at the 0.5 mA load (about 95 uA in
+   Mc) is a quarter lower than at 27 C, so the fast loop answers the
+   100 ns step later.
+Attempt 1
+   Ib raised from 50 uA to 75 uA, which raises Mc's current at the
+   light end of the step. The undershoot fell to 76.4, 53.0 and
+   96.3 mV, but the operating point of the loop bench at 50 uA
+   (tt_3v3_27C) and of the psr bench (ss_2v7_m40C) no longer converged,
+   so the change was reverted. The row stays pending.
+
+5. Bias and shifters
+====================
+
+The following failures were met while designing the bias and the level
+shifters, on development decks outside the project (bias) and on
+``benches/dev/ls_up_states.sp``.
+
+5.1 Bias spread over corners
+   A plain beta multiplier gave 3.88 to 7.25 uA over the corners
+   (-26 % to +38 %), because its PTAT current adds to the +/-10 % of
+   rppd. An NMOS in triode in series with the rppd resistor, its gate on
+   three diodes, now cancels most of the slope (4.42 to 5.31 uA).
+5.2 Start-up did not finish
+   A weak start-up pull-down left the injector on, and the current
+   drifted from 5.0 to 4.6 uA over 10 us. A stronger pull-down, gated by
+   the diode stack, fixed it. An injector fed from a VIN diode chain did
+   not start the core at ss_2v7_m40C, where the chain carries only fA;
+   the pull-up is now fed from en_h. A large injector then overshot to
+   22 uA at ff_3v6_105C and was shrunk to 0.5 um by 2 um.
+5.3 Up-shifter output without VAON
+   With VAON absent, outb_h sat at 0.95 V at ss_2v7_m40C, because VCL
+   floated on leakage. A detector now pulls the follower's gate and VCL
+   to VSS while VAON is absent.
+
+6. Comparator
+=============
+
+The following failures were met on ``benches/dev/cmp_decide.sp`` and
+``benches/dev/cmp_offset.sp``.
+
+6.1 Every decision the same
+   An SR latch of NAND gates on the StrongARM's outputs loaded them
+   unequally, depending on its own state, and out_h stayed high. The
+   outputs now go through equal inverters into a NOR latch.
+6.2 Kickback acting as offset
+   With the inputs straight on the latch, a floating 100 fF node stepped
+   by 72 to 105 mV at each strobe, and unequal node capacitance on eo and
+   mir turned that into 14 to 20 mV of offset. A unity-gain
+   preamplifier now isolates the EA's nodes (kickback 0.02 mV).
+
+7. Logic
+========
+
+7.1 Stall at the clock edges
+   ngspice stopped with "timestep too small" at clock edges when CLK
+   drove the gate netlist through 1 kOhm with no pin capacitance
+   (``benches/dev/logic_gates.sp``). 1 pF of pad capacitance on CLK and
+   EN fixed the logic-only run.
+7.2 Kit Verilog in Icarus
+   Icarus 13 rejects the kit's edge-sensitive ``ifnone`` paths; the make
+   rule builds a copy without them in ``build/logic``. They carry only
+   zero delays.

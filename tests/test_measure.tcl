@@ -106,14 +106,14 @@ must_fail read_not_number {waves::read $bad}
 # but for 1.206 V on the 5 mA plateau; supply 5 uA above the load.
 proc synthetic {} {
     set columns [dict create time {} vout_v {} en_v {} ready_v {} eq_v {} strobe_v {} cal_v {} supply_current {} load_current {}]
-    for {set step 0} {$step <= 4700} {incr step} {
+    for {set step 0} {$step <= 5200} {incr step} {
         set t [expr {$step * 1e-8}]
         set us [expr {$t * 1e6}]
         if {$us < 17} {
             set vout 0.0
         } elseif {$us < 23} {
             set vout [expr {1.2 * ($us - 17) / 6.0}]
-        } elseif {$us > 37.05 && $us < 42} {
+        } elseif {$us > 42.05 && $us < 47} {
             set vout 1.206
         } else {
             set vout 1.2
