@@ -48,18 +48,27 @@ if {[regexp -line {^(Error|.*[Ff]atal).*$} $output line]} {
     exit 1
 }
 
+# The search prints its own figures as "figure NAME = value"; meas and
+# simulator lines are left out.
+set printed {}
+foreach line [split $output \n] {
+    if {[regexp {^figure (.*)$} $line -> figure]} {
+        lappend printed $figure
+    }
+}
+
 if {[catch {
-    set found   [figures::parse $output]
+    set found   [figures::parse [join $printed \n]]
     set decided [figures::series $found eo_minus_mir_mv 5]
-    set stops   [figures::series $found stop_us 10]
-    set expected {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5}
+    set stops   [figures::series $found stop_us 11]
+    set expected {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5 25}
     foreach stop $stops want $expected {
         if {abs($stop - $want) > 0.01} {
             error "the search stopped at $stop us, not $want us"
         }
     }
-    if {abs([figures::single $found end_us] - 15.5) > 0.01} {
-        error "the transient ended at [figures::single $found end_us] us, not 15.5 us"
+    if {abs([figures::single $found end_us] - 29) > 0.01} {
+        error "the transient ended at [figures::single $found end_us] us, not 29 us"
     }
     set code    [figures::single $found code_found]
     set after   [figures::single $found error_after_mv]

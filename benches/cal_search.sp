@@ -4,9 +4,11 @@
 * operating point) and EN rises at 3.2 us. Timing then follows the logic
 * from reset release R = 5 us: settle to 7 us, five bits of three
 * half-periods (trial code and EQ, integrate, STROBE), each result
-* captured at the next bit's first edge, CAL low at 15 us. Sources are
-* "dc X pwl(...)": the transient runs the search, the operating points
-* after it see the regulating levels.
+* captured at the next bit's first edge, CAL low at 15 us. SSREL then
+* rises at 15.5 us, the 1 mA load comes at 21 us, and VOUT is read over
+* 24 to 25 us with the code found and over 28 to 29 us with mid-scale
+* (16). A transient is used rather than an operating point because the
+* operating point of some mismatch samples fell to VOUT = 0.
 *------------------------------------------------------------------------------
 * Supplies and controls
 *------------------------------------------------------------------------------
@@ -29,7 +31,7 @@ vstr_s str_s 0 dc 0 pwl(0 0
 +  11u 0 11.005u {vaon} 11.5u {vaon} 11.505u 0
 +  12.5u 0 12.505u {vaon} 13u {vaon} 13.005u 0
 +  14u 0 14.005u {vaon} 14.5u {vaon} 14.505u 0)
-vssr_s ssr_s 0 dc {vaon} pwl(0 0 1u 0)
+vssr_s ssr_s 0 dc {vaon} pwl(0 0 15.5u 0 15.505u {vaon})
 ren  en_s  en     1k
 rcal cal_s cal    1k
 req  eq_s  eq     1k
@@ -67,7 +69,7 @@ ct0 trim0 0 0.5p
 xcore vin vaon 0 vref vout en cal eq strobe ssrel trim4 trim3 trim2 trim1 trim0
 +     cmp bias_ok pg pg vfb vfb ldo_core
 xcload vout 0 cap_cmim w=816u l=816u
-iload vout 0 dc 1m pwl(0 0 1u 0)
+iload vout 0 dc 1m pwl(0 0 21u 0 21.1u 1m)
 
 *------------------------------------------------------------------------------
 * Control
@@ -89,7 +91,8 @@ stop when time=12499n
 stop when time=12999n
 stop when time=13999n
 stop when time=14499n
-tran 5n 15.5u uic
+stop when time=25u
+tran 5n 29u uic
 
 let vhi  = v(vaon)[length(time) - 1]
 let code = 0
@@ -99,15 +102,15 @@ while bit >= 0
   let last = length(time) - 1
   let eo_mir_mv = 1000*(v(xcore.eo)[last] - v(xcore.mir)[last])
   let stop_us = 1e6*time[last]
-  echo "eo_minus_mir_mv = $&eo_mir_mv"
-  echo "stop_us = $&stop_us"
+  echo "figure eo_minus_mir_mv = $&eo_mir_mv"
+  echo "figure stop_us = $&stop_us"
   resume
 
   * next bit's first edge: capture and apply the next trial
   let last = length(time) - 1
   let decision = v(cmp)[last]
   let stop_us = 1e6*time[last]
-  echo "stop_us = $&stop_us"
+  echo "figure stop_us = $&stop_us"
   if decision > vhi/2
     let code = code + 2^bit
   end
@@ -128,23 +131,27 @@ while bit >= 0
   alter vt0 dc = $&b0
   resume
 end
-let end_us = 1e6*time[length(time) - 1]
-echo "end_us = $&end_us"
-echo "code_found = $&code"
-set vhi_level = "$&vhi"
-delete all
 
-* regulating at 1 mA with the code held, then at mid-scale
-op
-let error_after_mv = 1000*abs(v(vout) - 1.2)
-echo "error_after_mv = $&error_after_mv"
-alter vt4 dc = $vhi_level
+* code held: regulating at 1 mA
+let stop_us = 1e6*time[length(time) - 1]
+echo "figure stop_us = $&stop_us"
+meas tran vout_after avg v(vout) from=24u to=25u
+let error_after_mv = 1000*abs(vout_after - 1.2)
+echo "figure error_after_mv = $&error_after_mv"
+
+* mid-scale, the untrimmed code
+let mid = vhi
+alter vt4 dc = $&mid
 alter vt3 dc = 0
 alter vt2 dc = 0
 alter vt1 dc = 0
 alter vt0 dc = 0
-op
-let error_before_mv = 1000*abs(v(vout) - 1.2)
-echo "error_before_mv = $&error_before_mv"
+resume
+meas tran vout_before avg v(vout) from=28u to=29u
+let error_before_mv = 1000*abs(vout_before - 1.2)
+echo "figure error_before_mv = $&error_before_mv"
+let end_us = 1e6*time[length(time) - 1]
+echo "figure end_us = $&end_us"
+echo "figure code_found = $&code"
 .endc
 .end

@@ -119,6 +119,26 @@ Fix
    checks that each stop happened at its planned time and that the
    transient reached its end, and fails otherwise.
 
+3.2 Whole-circuit transient stopped at clock edges
+--------------------------------------------------
+
+Symptom
+   The system bench stopped with "timestep too small" 3.0 to 3.3 ns
+   after a CLK edge, at a different edge in each run (between 9.0 and
+   23.5 us), nearly always naming node vref (system, tt_3v3_27C, and
+   copies of its deck run by hand).
+Cause
+   Not found. The stall comes with the logic's switching: the cal
+   bench, which drives the same core from bench sources, runs through.
+   None of these helped: KLU, a 1 ns or 2 ns maximum step, reltol 1e-3
+   with looser abstol and vntol, rshunt of 1 TOhm, 50 fF wire estimates
+   on the logic's outputs, 1 fF from every node to ground, and moving
+   the EA's input switches off vref.
+Fix
+   ``.option cshunt=1e-14`` in the system deck, 10 fF from every node
+   to ground as a wiring estimate. The run at tt_3v3_27C then finished
+   its 47 us in about 16 minutes.
+
 4. Load step
 ============
 

@@ -52,7 +52,33 @@ VAON.
 
 ## 3. Results
 
-RESULTS_HERE
+The figures below come from one `signoff run signoff/tomtit_rail.toml`
+on the schematic (kind models), except the cal row, whose last version
+ran by `signoff sim` at each corner with nominal devices. "pending" rows
+are listed in `signoff/pending` with their reason.
+
+| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
+|---|---|---|---|---|---|
+| psr_1meg (dB) | >= 30 (stretch 40) | 41.1 | 46.3 | 38.7 | schematic |
+| psr_10k (dB) | >= 50 | 72.1 | 72.7 | 68.5 | schematic |
+| pm_50u (deg) | >= 45 | 72.9 | 76.5 | 71.5 | schematic |
+| pm_5m (deg) | >= 45 | 89.6 | 89.9 | 89.5 | schematic |
+| undershoot (mV) | <= 100 | 84.5 | 71.3 | 107.2 (pending) | schematic |
+| cal_error_corners (mV) | <= 8 | 0.93 | 0.58 | 3.66 | schematic |
+| cal_error, 30 samples (mV) | <= 8 | pending | | | schematic |
+| startup t_ready (us) | <= 30 | 21.7 | 23.9 | 21.1 | schematic, whole circuit |
+| function_tt / function (mV) | <= 12 / 24 | 0.95 | 0.63 | 3.66 | schematic, whole circuit |
+| iq (uA) | <= 150 at tt | 104.3 | 88.8 | 110.8 | schematic, whole circuit |
+| bias_start (us) | <= 5 | 0.19 | 0.23 | 0.47 | schematic |
+| ready_vout, own row (mV) | <= 12 | 0.90 | 0.56 | 3.61 | schematic, whole circuit |
+| ready_time, own row (us) | <= 30 | 27.5 | 28.5 | 27.5 | schematic, whole circuit |
+| model_psr, logic, flow rows | | pending | | | not built |
+
+Known issues: the undershoot at ff_3v6_105C, the stretch rejection of
+40 dB at ff_3v6_105C, the mismatch run of the reworked cal bench, and the
+items not yet built (model, logic bench, flow, layout, planted faults,
+gate-stress script, LSB sweep, power-up runs) are listed in
+`signoff/pending`.
 
 ## 4. Tools and set-up
 
