@@ -42,7 +42,7 @@ iload  vload 0 pwl(0 0 37u 0 37.1u 0.95m 42u 0.95m 42.1u 4.95m 47u 4.95m 47.1u 0
 *------------------------------------------------------------------------------
 * 10 fF from every node to ground, a wiring estimate. Without it the
 * transient stopped with "timestep too small" a few ns after a clock edge
-* at every corner tried; with 1 fF it still stopped.
+* at tt_3v3_27C; with 1 fF it still stopped.
 .option cshunt=1e-14
 
 .control

@@ -139,6 +139,24 @@ Fix
    to ground as a wiring estimate. The run at tt_3v3_27C then finished
    its 47 us in about 16 minutes.
 
+3.3 Final operating point fell to VOUT = 0
+------------------------------------------
+
+Symptom
+   In the mismatch run of the cal bench, 9 of 30 samples reported an
+   error of 1200 mV: the operating point after the search failed Newton
+   iteration and ngspice's transient fallback settled at VOUT = 0
+   (signoff run, cal, tt_3v3_27C samples).
+Cause
+   The whole core has more than one DC solution, and with mismatch the
+   Newton iteration from the default guess did not reach the regulating
+   one.
+Fix
+   The bench no longer uses an operating point: after the search the
+   transient goes on with SSREL, a 1 mA load and the code held, and VOUT
+   is averaged over 24 to 25 us, then over 28 to 29 us at mid-scale. Run
+   only at tt_3v3_27C so far (0.80 mV); the mismatch run is pending.
+
 4. Load step
 ============
 

@@ -128,7 +128,8 @@ below.
      - none yet
    * - C3
      - READY rises before VOUT is in regulation at the slow corner.
-     - Fixed. READY rises 23 us after reset release (25 us after EN);
+     - Fixed. READY rises 23 us after reset release (27.5 to 28.5 us
+       after EN in the signoff run, BIAS_OK and synchronisation included);
        own rows ``ready_vout`` (VOUT within 1 % at READY's rising edge)
        and ``ready_time`` (READY within 30 us of EN).
      - system bench, ``vout_at_ready_error_mv`` and ``t_ready_pin_us``

@@ -53,8 +53,10 @@ VAON.
 ## 3. Results
 
 The figures below come from one `signoff run signoff/tomtit_rail.toml`
-on the schematic (kind models), except the cal row, whose last version
-ran by `signoff sim` at each corner with nominal devices. "pending" rows
+on the schematic (kind models), including cal_error_corners, which came from the
+earlier version of the cal bench (final operating point). The reworked
+cal bench, which reads VOUT from the transient, has run only at
+tt_3v3_27C (0.80 mV, `signoff sim`). "pending" rows
 are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
