@@ -143,7 +143,7 @@ Fix
 ------------------------------------------
 
 Symptom
-   In the mismatch run of the cal bench, 9 of 30 samples reported an
+   In the mismatch run of the cal bench, 8 of 30 samples reported an
    error of 1200 mV: the operating point after the search failed Newton
    iteration and ngspice's transient fallback settled at VOUT = 0
    (signoff run, cal, tt_3v3_27C samples).
