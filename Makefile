@@ -8,7 +8,10 @@ CONFIG  := signoff/tomtit_rail.toml
 TYPICAL := tt_3v3_27C
 SIGNOFF ?= signoff
 
-.PHONY: all typical test test-own signoff clean
+RECORDS   := benches/records.toml
+CROSSINGS := ss_2v7_105C,ff_3v6_m40C,ff_2v7_105C,tt_2v7_27C,ss_bcs_2v7_m40C,ff_wcs_3v6_105C
+
+.PHONY: all typical test test-own signoff crossings power-up clean
 
 all: typical
 
@@ -27,6 +30,7 @@ test: test-own signoff
 
 test-own: build/sar_cal.spice
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_gate_stress.tcl
 	$(MAKE) --no-print-directory test-netlist-pins
 	$(MAKE) --no-print-directory logic-sim
 
@@ -38,6 +42,20 @@ signoff: build/sar_cal.spice
 	done
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
+
+#------------------------------------------------------------------------------
+# Records kept out of CI
+#------------------------------------------------------------------------------
+# Each block's shortest bench at the crossings of the specification's
+# ranges, and the whole circuit powered up in both supply orders.
+crossings: build/sar_cal.spice
+	$(SIGNOFF) sim $(RECORDS) psr loop load_step overload bias_start trim_lsb cal \
+	    --corner $(CROSSINGS) --samples 0 -j 8 --out build/signoff/crossings
+
+power-up: build/sar_cal.spice
+	$(SIGNOFF) sim $(RECORDS) power_up --corner $(TYPICAL) --out build/signoff/power_up_vin
+	$(SIGNOFF) sim $(RECORDS) power_up --corner $(TYPICAL) --at vaon_delay=10u \
+	    --at vin_rise=2u --out build/signoff/power_up_vaon
 
 clean:
 	rm -rf build

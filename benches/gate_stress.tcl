@@ -1,0 +1,158 @@
+#------------------------------------------------------------------------------
+# gate_stress.tcl  worst device voltages in the lasting states
+#------------------------------------------------------------------------------
+set root [pwd]
+source [file join $root benches lib netlist.tcl]
+source [file join $root benches lib ngspice.tcl]
+
+namespace eval gate_stress {
+    # Control levels as fractions of VAON, and the load at VOUT. The logic
+    # holds CAL and EQ high and TRIM at mid-scale while EN is low; without
+    # VAON every logic output is low.
+    variable states {
+        en_low   {vaon 1 en 0 cal 1 eq 1 ssrel 0 load 24k}
+        vaon_off {vaon 0 en 0 cal 0 eq 0 ssrel 0 load 24k}
+        reg_50u  {vaon 1 en 1 cal 0 eq 0 ssrel 1 load 24k}
+        reg_5m   {vaon 1 en 1 cal 0 eq 0 ssrel 1 load 240}
+    }
+
+    # The specification's lasting states. VAON absent with VIN up is
+    # printed on its own.
+    variable lasting {en_low reg_50u reg_5m}
+
+    # settled state read over the last half microsecond
+    variable stop_us 30
+}
+
+# Worst stress of each device class at one set of node voltages:
+# hv devices by |VGS|, lv devices by the largest voltage between any two
+# of their terminals. Returns a dict of class -> {volts device}.
+proc gate_stress::worst {devices voltages} {
+    set worst [dict create hv_vgs {-1 none} lv_pair {-1 none}]
+    foreach device $devices {
+        lassign $device path model drain gate source body
+        set volts {}
+        foreach node [list $drain $gate $source $body] {
+            if {$node eq "0"} {
+                lappend volts 0.0
+            } elseif {[dict exists $voltages $node]} {
+                lappend volts [dict get $voltages $node]
+            } else {
+                error "no voltage for node $node of $path"
+            }
+        }
+        lassign $volts vd vg vs vb
+        if {[string match sg13_hv_* $model]} {
+            set class hv_vgs
+            set stress [expr {abs($vg - $vs)}]
+        } elseif {[string match sg13_lv_* $model]} {
+            set class lv_pair
+            set stress 0.0
+            foreach {a b} [list $vd $vg $vd $vs $vd $vb $vg $vs $vg $vb $vs $vb] {
+                set stress [expr {max($stress, abs($a - $b))}]
+            }
+        } else {
+            error "$path: unknown device model $model"
+        }
+        if {$stress > [lindex [dict get $worst $class] 0]} {
+            dict set worst $class [list $stress $path]
+        }
+    }
+    foreach class {hv_vgs lv_pair} {
+        if {[lindex [dict get $worst $class] 0] < 0} {
+            error "no $class device was found"
+        }
+    }
+    return $worst
+}
+
+# Deck of one state: a power-up from zero with static controls, run until
+# every block has settled, saving the last half microsecond. 10 fF from
+# every node to ground, as in the system bench, because the VAON-absent
+# power-up stalled on vref without it at tt_3v3_27C and 3.6 V.
+proc gate_stress::deck {name levels} {
+    variable stop_us
+    set vaon [expr {[dict get $levels vaon] ? "{vaon}" : "0"}]
+    set lines [list "gate_stress $name at $::env(SIGNOFF_CORNER)" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $::root analog ldo_core.sp]" \
+        "vvin  vin  0 pwl(0 0 2u {vdd})" \
+        "vvaon vaon 0 pwl(0 0 2u $vaon)" \
+        "vvref vref_src 0 0.6" \
+        "rvref vref_src vref 10k" \
+        "cvref vref 0 1p"]
+    foreach {control port} {en en cal cal eq eq ssrel ssrel} {
+        set level [expr {[dict get $levels $control] ? $vaon : "0"}]
+        lappend lines "v${control}_s ${control}_s 0 pwl(0 0 3u 0 3.005u $level)" \
+            "r$control ${control}_s $port 1k" "c$control $port 0 1p"
+    }
+    lappend lines "vt4_s t4_s 0 pwl(0 0 3u 0 3.005u $vaon)" "rt4 t4_s trim4 1k"
+    foreach bit {3 2 1 0} {
+        lappend lines "rt$bit trim$bit 0 1k"
+    }
+    lappend lines "rstrobe strobe 0 1k" \
+        "xcore vin vaon 0 vref vout en cal eq strobe ssrel trim4 trim3 trim2 trim1 trim0" \
+        "+ cmp bias_ok pg pg vfb vfb ldo_core" \
+        "xcload vout 0 cap_cmim w=816u l=816u" \
+        "rload vout 0 [dict get $levels load]" \
+        ".option cshunt=1e-14" \
+        ".control" \
+        "set filetype=ascii" \
+        "tran 20n ${stop_us}u [expr {$stop_us - 0.5}]u 100n uic" \
+        "write $name.raw" \
+        ".endc" \
+        ".end"
+    return [join $lines \n]
+}
+
+# Flattened MOS devices of ldo_core as the decks instantiate it.
+proc gate_stress::core_devices {} {
+    set text ""
+    foreach file [list $::env(SIGNOFF_NETLIST) [file join $::root analog ldo_core.sp]] {
+        set handle [open $file]
+        append text [read $handle] \n
+        close $handle
+    }
+    set nodes {vin vaon 0 vref vout en cal eq strobe ssrel trim4 trim3 trim2 trim1 trim0
+               cmp bias_ok pg pg vfb vfb}
+    return [netlist::devices [netlist::parse $text] ldo_core xcore $nodes]
+}
+
+proc gate_stress::main {} {
+    variable states
+    variable lasting
+    ngspice::require_env gate_stress {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT}
+    set dir $::env(SIGNOFF_DIR)
+    ngspice::init $dir
+    set devices [core_devices]
+
+    set overall [dict create hv_vgs {-1 none none} lv_pair {-1 none none}]
+    foreach {name levels} $states {
+        set handle [open [file join $dir $name.sp] w]
+        puts $handle [deck $name $levels]
+        close $handle
+        ngspice::run $dir $name.sp $name.log
+        set found [worst $devices [netlist::raw_last [file join $dir $name.raw]]]
+        foreach class {hv_vgs lv_pair} {
+            lassign [dict get $found $class] volts device
+            puts "worst $class in $name: $device"
+            puts "${class}_${name}_v = [format %.4f $volts]"
+            if {$name in $lasting && $volts > [lindex [dict get $overall $class] 0]} {
+                dict set overall $class [list $volts $device $name]
+            }
+        }
+    }
+    foreach class {hv_vgs lv_pair} {
+        lassign [dict get $overall $class] volts device state
+        puts "worst $class in a lasting state: $device in $state"
+        puts "${class}_max_v = [format %.4f $volts]"
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "gate_stress.tcl"} {
+    if {[catch gate_stress::main message]} {
+        puts stderr "gate_stress: $message"
+        exit 1
+    }
+}

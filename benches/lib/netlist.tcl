@@ -1,0 +1,154 @@
+#------------------------------------------------------------------------------
+# netlist.tcl  flatten SPICE subcircuits down to the kit's MOS devices
+#------------------------------------------------------------------------------
+namespace eval netlist {
+    variable mos_models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
+
+    # kit passives and wire estimates, which hold no gate
+    variable passives {rppd rsil rhigh cap_cmim cap_rfcmim cparasitic}
+}
+
+# Logical lines of a SPICE text, lower case, comments and continuations
+# folded. Inline comments start with ';' or '$ '.
+proc netlist::lines {text} {
+    set result {}
+    foreach raw [split [string tolower $text] \n] {
+        set line [string trim [regsub {(;|\$\s).*$} $raw ""]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $result]} {
+                error "continuation line without a line before it: $raw"
+            }
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+# Dict of subcircuit name -> {ports {...} elements {{name nodes model} ...}}.
+# Only X and M elements are kept; passives are not stressed here.
+proc netlist::parse {text} {
+    set subckts [dict create]
+    set current ""
+    foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                error "subcircuit $current has no .ends before .subckt"
+            }
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0 || $word eq "params:"} break
+                lappend ports $word
+            }
+            set elements {}
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$current eq ""} {
+                error ".ends without .subckt"
+            }
+            dict set subckts $current [dict create ports $ports elements $elements]
+            set current ""
+            continue
+        }
+        if {$current eq ""} continue
+        set kind [string index $first 0]
+        if {$kind ne "x" && $kind ne "m"} continue
+        set positional {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] >= 0} break
+            lappend positional $word
+        }
+        if {[llength $positional] < 2} {
+            error "element without nodes and model: $line"
+        }
+        lappend elements [list $first [lrange $positional 0 end-1] [lindex $positional end]]
+    }
+    if {$current ne ""} {
+        error "subcircuit $current has no .ends"
+    }
+    return $subckts
+}
+
+# Flattened MOS devices of one instance of cell, as a list of
+# {path model drain gate source body}. Nodes inside carry the path as
+# ngspice names them (xcore.xbias.nb); ports take the caller's nodes.
+proc netlist::devices {subckts cell path nodes} {
+    variable mos_models
+    variable passives
+    if {![dict exists $subckts $cell]} {
+        error "subcircuit $cell is not defined"
+    }
+    set ports [dict get $subckts $cell ports]
+    if {[llength $ports] != [llength $nodes]} {
+        error "$path: $cell has [llength $ports] ports, given [llength $nodes] nodes"
+    }
+    set map [dict create 0 0 gnd 0]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+    set result {}
+    foreach element [dict get $subckts $cell elements] {
+        lassign $element name inner model
+        set outer {}
+        foreach node $inner {
+            if {[dict exists $map $node]} {
+                lappend outer [dict get $map $node]
+            } else {
+                lappend outer $path.$node
+            }
+        }
+        if {$model in $mos_models} {
+            if {[llength $outer] != 4} {
+                error "$path.$name: a MOS device needs 4 nodes, has [llength $outer]"
+            }
+            lappend result [list $path.$name $model {*}$outer]
+        } elseif {[dict exists $subckts $model]} {
+            lappend result {*}[devices $subckts $model $path.$name $outer]
+        } elseif {$model ni $passives} {
+            error "$path.$name: $model is neither a subcircuit here nor a kit device"
+        }
+    }
+    return $result
+}
+
+# Node voltages at the last point of an ngspice ASCII raw file, as a dict
+# of node name -> volts.
+proc netlist::raw_last {file} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
+        || ![regexp {No\. Points:\s*(\d+)} $text -> points]
+        || ![regexp {\nVariables:\n(.*?)\nValues:\n(.*)$} $text -> header values]} {
+        error "$file is not an ASCII raw file"
+    }
+    set names {}
+    foreach line [split $header \n] {
+        if {[llength $line] != 3} {
+            error "$file: unreadable variable line: $line"
+        }
+        lappend names [lindex $line 1]
+    }
+    set numbers [regexp -all -inline {\S+} $values]
+    if {$points < 1 || [llength $names] != $count
+        || [llength $numbers] != $points * ($count + 1)} {
+        error "$file holds [llength $numbers] numbers, not $points points of $count variables"
+    }
+    set last [lrange $numbers end-[expr {$count - 1}] end]
+    set result [dict create]
+    foreach name $names value $last {
+        if {![string is double -strict $value]} {
+            error "$file: $name is not a number: $value"
+        }
+        if {[regexp {^v\((.*)\)$} $name -> node]} {
+            dict set result $node $value
+        }
+    }
+    return $result
+}

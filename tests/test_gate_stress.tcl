@@ -1,0 +1,99 @@
+#------------------------------------------------------------------------------
+# test_gate_stress.tcl  known-answer tests of the gate-stress scan
+#------------------------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches gate_stress.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAIL $name: $condition"
+    }
+}
+
+proc must_fail {name script} {
+    if {[catch {uplevel 1 $script}]} {
+        incr ::passed
+    } else {
+        incr ::failed
+        puts "FAIL $name: no error raised"
+    }
+}
+
+#------------------------------------------------------------------------------
+# flattening
+#------------------------------------------------------------------------------
+set text {
+* two levels, a continuation and an inline comment
+.subckt leaf a b vss
+xmn a b vss vss sg13_hv_nmos w=1u
++ l=0.6u ; rated length
+xr  a b vss rppd w=1u l=10u
+.ends leaf
+.subckt top vin out vss
+xp  out g vin vin sg13_hv_pmos w=2u l=0.5u
+xl  g out vss leaf
+xs  out g vss vss sg13_lv_nmos w=1u l=0.13u
+.ends top
+}
+set devices [netlist::devices [netlist::parse $text] top xdut {supply o 0}]
+check flat_count  {[llength $devices] == 3}
+check flat_top    {[lindex $devices 0] eq {xdut.xp sg13_hv_pmos o xdut.g supply supply}}
+check flat_nested {[lindex $devices 1] eq {xdut.xl.xmn sg13_hv_nmos xdut.g o 0 0}}
+must_fail flat_ports   {netlist::devices [netlist::parse $text] top xdut {supply o}}
+must_fail flat_unknown {netlist::devices [netlist::parse ".subckt a x\nxq x y nosuchcell\n.ends"] a xa {n}}
+must_fail flat_no_ends {netlist::parse ".subckt a x\nxm x x 0 0 sg13_hv_nmos"}
+
+#------------------------------------------------------------------------------
+# worst device, unequal stresses in both orders
+#------------------------------------------------------------------------------
+set pair {
+    {xa sg13_hv_nmos d1 g1 0 0}
+    {xb sg13_hv_pmos d2 g2 s2 s2}
+    {xs sg13_lv_nmos d1 d1 0 0}
+}
+set low_first  {d1 1 g1 2.0 d2 0 g2 0.5 s2 3.6}
+set high_first {d1 1 g1 3.5 d2 0 g2 1.0 s2 3.6}
+set found [gate_stress::worst $pair $low_first]
+check worst_b      {[dict get $found hv_vgs] eq {3.1 xb}}
+set found [gate_stress::worst $pair $high_first]
+check worst_a      {[dict get $found hv_vgs] eq {3.5 xa}}
+
+# a source above the gate counts as much as a gate above the source
+set found [gate_stress::worst {{xc sg13_hv_pmos d g s s} {xl sg13_lv_nmos d d 0 0}} {d 0 g 0.2 s 3.5}]
+check worst_sign   {abs([lindex [dict get $found hv_vgs] 0] - 3.3) < 1e-12}
+
+# lv devices by their largest terminal pair, drain to body here
+set mixed [concat $pair {{xl sg13_lv_nmos n1 n2 0 0}}]
+set found [gate_stress::worst $mixed {d1 1 g1 2.0 d2 0 g2 0.5 s2 3.6 n1 1.6 n2 0.3}]
+check worst_lv     {[dict get $found lv_pair] eq {1.6 xl}}
+set found [gate_stress::worst $mixed {d1 1.7 g1 2.0 d2 0 g2 0.5 s2 3.6 n1 1.6 n2 0.3}]
+check worst_lv_b   {[dict get $found lv_pair] eq {1.7 xs}}
+must_fail worst_no_lv   {gate_stress::worst [lrange $pair 0 1] $low_first}
+must_fail worst_no_node {gate_stress::worst $mixed $low_first}
+
+#------------------------------------------------------------------------------
+# raw file: good, truncated and missing
+#------------------------------------------------------------------------------
+set folder [file join [pwd] build test_gate_stress]
+file mkdir $folder
+set good [file join $folder good.raw]
+set handle [open $good w]
+puts $handle "Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(x1.m)\tvoltage\nValues:\n 0\t1e-6\n\t3.0\n\t1.0\n\n 1\t2e-6\n\t3.3\n\t1.5\n"
+close $handle
+set last [netlist::raw_last $good]
+check raw_last     {[dict get $last a] == 3.3 && [dict get $last x1.m] == 1.5}
+set bad [file join $folder short.raw]
+set handle [open $bad w]
+puts $handle "Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(b)\tvoltage\nValues:\n 0\t1e-6\n\t3.0\n\t1.0\n\n 1\t2e-6\n\t3.3\n"
+close $handle
+must_fail raw_short   {netlist::raw_last $bad}
+must_fail raw_missing {netlist::raw_last [file join $folder none.raw]}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
