@@ -14,8 +14,14 @@ xmin  inb       in_h      vss       vss       sg13_hv_nmos w=1u   l=0.6u ng=1
 
 * VIN absent
 * Holds inb at VAON when VIN is down, so out stays low even if the
-* undriven in_h drifts a little. With VIN present its gate sits above VAON.
-xmvp  inb       vin       vaon      vaon      sg13_hv_pmos w=2u   l=0.5u ng=1
+* undriven in_h drifts a little. Its gate sits at about 0.75 VIN on a
+* diode stack rather than on VIN, which would hold 3.6 V gate to source
+* with VAON absent. At VIN 2.7 V the gate is still above VAON.
+xmvp  inb       vsense    vaon      vaon      sg13_hv_pmos w=2u   l=0.5u ng=1
+xmsp  vsense    vsense    vin       vin       sg13_hv_pmos w=0.5u l=20u  ng=1     ; tens of nA
+xms3  vsense    vsense    vs2       vss       sg13_hv_nmos w=0.5u l=20u  ng=1
+xms2  vs2       vs2       vs1       vss       sg13_hv_nmos w=0.5u l=20u  ng=1
+xms1  vs1       vs1       vss       vss       sg13_hv_nmos w=0.5u l=20u  ng=1
 
 * ------------------------------------------------------------------
 * Output
