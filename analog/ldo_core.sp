@@ -18,7 +18,7 @@ xlsssr vin vaon vss ssrel  ssrel_h  ssrel_hb  ls_up
 
 * error amplifier and trim
 xea  vin vss vref vfbe ss eo eo_s mir fold_a fold_b ib_ea cal_h cal_hb eq_h eq_hb ea
-xdac vaon vss fold_a fold_b ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
+xdac vin vaon vss fold_a fold_b ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
 xss  vin vss cal_h cal_hb ssrel_hb ss softstart
 
 * pass path

@@ -1,0 +1,104 @@
+* trim_lsb.sp  trim step and range at the EA input
+*------------------------------------------------------------------------------
+* Supplies and controls
+*------------------------------------------------------------------------------
+vvin  vin  0 {vdd}
+vvaon vaon 0 {vaon}
+vvref vref_src 0 0.6
+rvref vref_src vref 10k
+
+* regulating state: CAL and EQ low, enabled, soft start over
+vhi  hi 0 {vdd}
+ren  hi en_h   1k
+rchb hi cal_hb 1k
+reqb hi eq_hb  1k
+rss  hi ss     1k
+rch  cal_h 0 1k
+reqh eq_h  0 1k
+
+* trim code, mid-scale until altered
+vt4 t4_s 0 {vaon}
+vt3 t3_s 0 0
+vt2 t2_s 0 0
+vt1 t1_s 0 0
+vt0 t0_s 0 0
+rt4 t4_s trim4 1k
+rt3 t3_s trim3 1k
+rt2 t2_s trim2 1k
+rt1 t1_s trim1 1k
+rt0 t0_s trim0 1k
+
+*------------------------------------------------------------------------------
+* DUT
+*------------------------------------------------------------------------------
+xbias vin 0 en_h ib_ea ib_dac ib_ffa ib_sum ib_other bias_ok_h bias
+xea   vin 0 vref vfb ss eo eo_s mir fold_a fold_b ib_ea cal_h cal_hb eq_h eq_hb ea
+xdac  vin vaon 0 fold_a fold_b ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
+
+* unused bias outputs into NMOS diodes, as in their own blocks
+xlffa ib_ffa   ib_ffa   0 0 sg13_hv_nmos w=2u l=2u ng=1
+xlsum ib_sum   ib_sum   0 0 sg13_hv_nmos w=2u l=2u ng=1
+xlss  ib_other ib_other 0 0 sg13_hv_nmos w=2u l=2u ng=1
+
+* summing stage input
+xceos eo_s 0 cap_cmim w=81.6u l=81.6u
+
+*------------------------------------------------------------------------------
+* Servo
+*------------------------------------------------------------------------------
+* VFB follows eo - mir, so the operating point holds eo at mir and VFB -
+* VREF is the input offset at the code applied. The loop is the bench's.
+evfb vfb_src vref eo mir 1
+rvfb vfb_src vfb 1k
+
+*------------------------------------------------------------------------------
+* Control
+*------------------------------------------------------------------------------
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save vfb vref eo mir vaon
+
+* mid-scale (16)
+op
+let offset_mid = v(vfb) - v(vref)
+let i_unit     = @n.xdac.xu0_0.nsg13_hv_nmos[ids]
+let gm_pair    = @n.xea.xm1.nsg13_hv_pmos[gm]
+set offset_mid = "$&offset_mid"
+set i_unit     = "$&i_unit"
+set gm_pair    = "$&gm_pair"
+
+* code 0
+alter vt4 dc = 0
+op
+let offset_low = v(vfb) - v(vref)
+set offset_low = "$&offset_low"
+
+* code 31
+let hi = v(vaon)
+alter vt4 dc = $&hi
+alter vt3 dc = $&hi
+alter vt2 dc = $&hi
+alter vt1 dc = $&hi
+alter vt0 dc = $&hi
+op
+let offset_high = v(vfb) - v(vref)
+
+* Offset falls as the code rises, because more trim current on fold_a
+* lowers eo. The wrong sign therefore prints negative.
+let offset_mid  = $offset_mid
+let offset_low  = $offset_low
+let lsb_mv        = 1000*(offset_low - offset_high)/31
+let range_low_mv  = 1000*(offset_low - offset_mid)
+let range_high_mv = 1000*(offset_mid - offset_high)
+let unit_na       = 1e9*$i_unit
+let gm_pair_us    = 1e6*$gm_pair
+let unit_over_gm_mv = 1000*$i_unit/$gm_pair
+echo "lsb_mv = $&lsb_mv"
+echo "range_low_mv = $&range_low_mv"
+echo "range_high_mv = $&range_high_mv"
+echo "unit_na = $&unit_na"
+echo "gm_pair_us = $&gm_pair_us"
+echo "unit_over_gm_mv = $&unit_over_gm_mv"
+.endc
+.end
