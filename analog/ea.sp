@@ -59,13 +59,11 @@ xeqp eo eq_hb mir vin sg13_hv_pmos w=1u l=0.5u ng=1
 xisn eo cal_hb eo_s vss sg13_hv_nmos w=10u l=0.6u ng=2
 xisp eo gis    eo_s eo sg13_hv_pmos w=20u l=0.5u ng=4
 
-* isolation PMOS gate, eo while calibrating
-* cal_h stops at the shifters' clamped level, about 2.3 V at ff_3v6_105C,
-* which is below eo there, so a gate on cal_h left the switch conducting
-* and clamped eo. Tying the gate to eo holds VGS at zero at any supply.
-* The pull-up is long so that it stays weak against the pull-down when eo
-* winds up in regulation.
-xgsp eo  cal_hb gis eo  sg13_hv_pmos w=0.5u l=4u   ng=1
+* isolation PMOS gate, mir while calibrating
+* cal_h stops at the shifters' clamped level, below eo at ff_3v6_105C, so
+* a gate on cal_h left the switch on and clamped eo. On mir the gate holds
+* the switch off for every reading at or below mir.
+xgsp mir cal_hb gis vin sg13_hv_pmos w=0.5u l=4u   ng=1
 xgsn gis cal_hb vss vss sg13_hv_nmos w=1u   l=0.6u ng=1
 
 * wire load estimates, remove once drawn
