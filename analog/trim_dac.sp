@@ -35,6 +35,8 @@ xmpd  pd   pd    vin   vin sg13_hv_pmos w=4u  l=8u ng=1
 xmpm  nd   pd    vin   vin sg13_hv_pmos w=2u  l=8u ng=1
 
 * reference diode, 30 units wide
+* Its fingers are as narrow as a unit. With 5 um fingers the ratio to the
+* units drifted by a quarter from -40 to 105 C.
 xmd   nd   nd    vss   vss sg13_hv_nmos w=15u l=13u ng=30
 
 * complements for the steering pairs
