@@ -8,6 +8,9 @@ vvref vref_src 0 0.6
 rvref vref_src vref 10k
 
 * regulating state: CAL and EQ low, enabled, soft start over
+* The controls come from VIN, not the shifters' clamped level. With the
+* shifters in the deck the first operating point at ss_2v7_m40C settled
+* 7 mV away from the same point reached from a neighbouring code.
 vhi  hi 0 {vdd}
 ren  hi en_h   1k
 rchb hi cal_hb 1k
@@ -31,14 +34,14 @@ rt0 t0_s trim0 1k
 *------------------------------------------------------------------------------
 * DUT
 *------------------------------------------------------------------------------
-xbias vin 0 en_h ib_ea ib_dac ib_ffa ib_sum ib_other bias_ok_h bias
+xbias vin 0 en_h ib_ea ib_dac ib_ffa ib_sum ib_ss bias_ok_h bias
 xea   vin 0 vref vfb ss eo eo_s mir fold_a fold_b ib_ea cal_h cal_hb eq_h eq_hb ea
 xdac  vin vaon 0 fold_a fold_b ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
 
-* unused bias outputs into NMOS diodes, as in their own blocks
-xlffa ib_ffa   ib_ffa   0 0 sg13_hv_nmos w=2u l=2u ng=1
-xlsum ib_sum   ib_sum   0 0 sg13_hv_nmos w=2u l=2u ng=1
-xlss  ib_other ib_other 0 0 sg13_hv_nmos w=2u l=2u ng=1
+* unused bias outputs, each into an NMOS diode
+xlffa ib_ffa ib_ffa 0 0 sg13_hv_nmos w=2u l=2u ng=1
+xlsum ib_sum ib_sum 0 0 sg13_hv_nmos w=2u l=2u ng=1
+xlss  ib_ss  ib_ss  0 0 sg13_hv_nmos w=2u l=2u ng=1
 
 * summing stage input
 xceos eo_s 0 cap_cmim w=81.6u l=81.6u
@@ -46,8 +49,9 @@ xceos eo_s 0 cap_cmim w=81.6u l=81.6u
 *------------------------------------------------------------------------------
 * Servo
 *------------------------------------------------------------------------------
-* VFB follows eo - mir, so the operating point holds eo at mir and VFB -
-* VREF is the input offset at the code applied. The loop is the bench's.
+* VFB follows eo - mir, so the operating point holds eo at mir and
+* VFB - VREF is the input offset at the code applied. The servo belongs to
+* the testbench only.
 evfb vfb_src vref eo mir 1
 rvfb vfb_src vfb 1k
 
@@ -83,22 +87,34 @@ alter vt1 dc = $&hi
 alter vt0 dc = $&hi
 op
 let offset_high = v(vfb) - v(vref)
+set offset_high = "$&offset_high"
+
+* mid-scale again, which must repeat the first point
+alter vt3 dc = 0
+alter vt2 dc = 0
+alter vt1 dc = 0
+alter vt0 dc = 0
+op
+let offset_again = v(vfb) - v(vref)
 
 * Offset falls as the code rises, because more trim current on fold_a
 * lowers eo. The wrong sign therefore prints negative.
 let offset_mid  = $offset_mid
 let offset_low  = $offset_low
+let offset_high = $offset_high
 let lsb_mv        = 1000*(offset_low - offset_high)/31
 let range_low_mv  = 1000*(offset_low - offset_mid)
 let range_high_mv = 1000*(offset_mid - offset_high)
 let unit_na       = 1e9*$i_unit
 let gm_pair_us    = 1e6*$gm_pair
 let unit_over_gm_mv = 1000*$i_unit/$gm_pair
+let mid_repeat_mv = 1000*abs(offset_again - offset_mid)
 echo "lsb_mv = $&lsb_mv"
 echo "range_low_mv = $&range_low_mv"
 echo "range_high_mv = $&range_high_mv"
 echo "unit_na = $&unit_na"
 echo "gm_pair_us = $&gm_pair_us"
 echo "unit_over_gm_mv = $&unit_over_gm_mv"
+echo "mid_repeat_mv = $&mid_repeat_mv"
 .endc
 .end
