@@ -109,6 +109,7 @@ let unit_na       = 1e9*$i_unit
 let gm_pair_us    = 1e6*$gm_pair
 let unit_over_gm_mv = 1000*$i_unit/$gm_pair
 let mid_repeat_mv = 1000*abs(offset_again - offset_mid)
+let step_balance  = (range_high_mv/15)/(range_low_mv/16)
 echo "lsb_mv = $&lsb_mv"
 echo "range_low_mv = $&range_low_mv"
 echo "range_high_mv = $&range_high_mv"
@@ -116,5 +117,6 @@ echo "unit_na = $&unit_na"
 echo "gm_pair_us = $&gm_pair_us"
 echo "unit_over_gm_mv = $&unit_over_gm_mv"
 echo "mid_repeat_mv = $&mid_repeat_mv"
+echo "step_balance = $&step_balance"
 .endc
 .end
