@@ -1,86 +1,468 @@
 #------------------------------------------------------------------------------
-# cal.tcl  offset search and trimmed VOUT, one ngspice run
+# cal.tcl  offset search and held-code operating points
 #------------------------------------------------------------------------------
-# Run by signoff from the project root, once a corner and sample.
-set root [pwd]
-source [file join $root benches lib figures.tcl]
+namespace eval cal {
+    variable target_v 1.2
+    variable cold     -40
+    variable hot      105
+    variable stops    {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5}
+}
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-    if {![info exists ::env($name)]} {
-        puts stderr "cal: environment variable $name is not set"
-        exit 1
+# ngspice's messages for an operating point that Newton iteration alone
+# did not solve
+set cal::fallback {(?i)gmin stepping|source stepping|transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+
+#------------------------------------------------------------------------------
+# Measurements
+#------------------------------------------------------------------------------
+# Tcl reads nan and inf as doubles, so finite numbers are matched here.
+proc cal::number {value what} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "$what is not a finite number: $value"
     }
-}
-set dir $::env(SIGNOFF_DIR)
-
-# deck: header, cells, core, then the search
-set body [open [file join $root benches cal_search.sp]]
-set search [read $body]
-close $body
-set deck [open [file join $dir cal_run.sp] w]
-puts $deck "cal_run offset search at $::env(SIGNOFF_CORNER)"
-puts $deck ".include $::env(SIGNOFF_HEADER)"
-puts $deck ".include $::env(SIGNOFF_NETLIST)"
-puts $deck ".include [file join $root analog ldo_core.sp]"
-puts $deck ".include [file join $root benches include nodeset.inc]"
-puts $deck [join [lrange [split $search \n] 1 end] \n]
-close $deck
-
-# The kit's compact models are OSDI; ngspice loads them from .spiceinit.
-set init [open [file join $dir .spiceinit] w]
-puts $init "set num_threads=1"
-puts $init "set ng_nomodcheck"
-foreach model [lsort [glob -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]] {
-    puts $init "osdi $model"
-}
-close $init
-
-cd $dir
-if {[catch {exec ngspice -b cal_run.sp > cal_run.log 2>@1} message]} {
-    puts stderr "cal: ngspice failed: $message"
-    exit 1
-}
-set log [open cal_run.log]
-set output [read $log]
-close $log
-if {[regexp -line {^(Error|.*[Ff]atal).*$} $output line]} {
-    puts stderr "cal: ngspice reported: $line"
-    exit 1
+    return $value
 }
 
-# The search prints its own figures as "figure NAME = value"; meas and
-# simulator lines are left out.
-set printed {}
-foreach line [split $output \n] {
-    if {[regexp {^figure (.*)$} $line -> figure]} {
-        lappend printed $figure
+proc cal::error_mv {volts} {
+    variable target_v
+    number $volts "VOUT"
+    return [expr {1000.0*abs($volts - $target_v)}]
+}
+
+# The other end of the temperature range, or both ends from the middle
+proc cal::other_temps {home} {
+    variable cold
+    variable hot
+    number $home "temperature"
+    if {$home <= $cold} {
+        return [list $hot]
     }
+    if {$home >= $hot} {
+        return [list $cold]
+    }
+    return [list $hot $cold]
 }
 
-if {[catch {
-    set found   [figures::parse [join $printed \n]]
-    set decided [figures::series $found eo_minus_mir_mv 5]
-    set stops   [figures::series $found stop_us 11]
-    set expected {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5 25}
-    foreach stop $stops want $expected {
+# code -> VOUT from two lists printed side by side
+proc cal::sweep_table {codes volts} {
+    if {[llength $codes] == 0 || [llength $codes] != [llength $volts]} {
+        error "the sweep printed [llength $codes] codes and [llength $volts] voltages"
+    }
+    set table [dict create]
+    foreach code $codes value $volts {
+        if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+            error "sweep code is not a 5-bit code: $code"
+        }
+        if {[dict exists $table $code]} {
+            error "sweep code $code printed twice"
+        }
+        dict set table $code [number $value "VOUT at code $code"]
+    }
+    return $table
+}
+
+# Code with the least |VOUT - target|; the lower code wins a tie.
+proc cal::best_code {table} {
+    if {[dict size $table] != 32} {
+        error "the sweep holds [dict size $table] codes, not 32"
+    }
+    set best  {}
+    set least {}
+    foreach code [lsort -integer [dict keys $table]] {
+        set error [error_mv [dict get $table $code]]
+        if {$least eq {} || $error < $least} {
+            set best  $code
+            set least $error
+        }
+    }
+    return $best
+}
+
+# LSB and range at the EA input, where VFB = VOUT/2
+proc cal::trim_step {table} {
+    foreach code {0 16 31} {
+        if {![dict exists $table $code]} {
+            error "the sweep has no code $code"
+        }
+    }
+    set low  [dict get $table 0]
+    set mid  [dict get $table 16]
+    set high [dict get $table 31]
+    return [dict create \
+        lsb_mv        [expr {1000.0*($high - $low)/31/2}] \
+        range_low_mv  [expr {1000.0*($low - $mid)/2}] \
+        range_high_mv [expr {1000.0*($high - $mid)/2}]]
+}
+
+proc cal::worst {values} {
+    if {[llength $values] == 0} {
+        error "no value to take the worst of"
+    }
+    set worst [number [lindex $values 0] "value"]
+    foreach value $values {
+        if {[number $value "value"] > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# Every planned stop, then the end of the transient
+proc cal::check_stops {printed end_us tend_us} {
+    variable stops
+    if {[llength $printed] != [llength $stops]} {
+        error "the search stopped [llength $printed] times, not [llength $stops]"
+    }
+    foreach stop $printed want $stops {
         if {abs($stop - $want) > 0.01} {
             error "the search stopped at $stop us, not $want us"
         }
     }
-    if {abs([figures::single $found end_us] - 29) > 0.01} {
-        error "the transient ended at [figures::single $found end_us] us, not 29 us"
+    if {abs($end_us - $tend_us) > 0.01} {
+        error "the transient ended at $end_us us, not $tend_us us"
     }
-    set code    [figures::single $found code_found]
-    set after   [figures::single $found error_after_mv]
-    set before  [figures::single $found error_before_mv]
-} message]} {
-    puts stderr "cal: $message"
-    exit 1
 }
 
-foreach value $decided {
-    puts "eo_minus_mir_mv = $value"
+# Each operating point starts at an "op_start" line; none may fall back.
+proc cal::check_ops {log count} {
+    variable fallback
+    set current {}
+    set seen 0
+    foreach line [split $log \n] {
+        if {[regexp {^op_start (.*)$} $line -> current]} {
+            incr seen
+        } elseif {$current ne {} && [regexp $fallback $line]} {
+            error "the operating point at $current did not converge by Newton iteration: $line"
+        }
+    }
+    if {$seen != $count} {
+        error "$seen operating points ran, not $count"
+    }
 }
-puts "code_found = $code"
-puts "error_after_mv = $after"
-puts "error_before_mv = $before"
+
+# Logical lines of SPICE text: comments dropped, continuations joined
+proc cal::spice_lines {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        regsub {;.*$} $line {} line
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+# subckt name -> dict of ports and instances {name nets model}
+proc cal::subckts {text} {
+    set found [dict create]
+    set inside {}
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        switch -glob -- [lindex $words 0] {
+            .subckt {
+                set inside [lindex $words 1]
+                dict set found $inside ports [lrange $words 2 end]
+                dict set found $inside instances {}
+            }
+            .ends {
+                set inside {}
+            }
+            x* {
+                if {$inside eq ""} continue
+                set plain {}
+                foreach word $words {
+                    if {[string first = $word] < 0} {
+                        lappend plain $word
+                    }
+                }
+                if {[llength $plain] < 3} {
+                    error "instance line without nets: $line"
+                }
+                dict with found $inside {
+                    lappend instances [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end]]
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Every net inside instance of cell, by its hierarchical name
+proc cal::inner_nets {subckts cell instance} {
+    if {![dict exists $subckts $cell]} {
+        error "no subcircuit $cell"
+    }
+    set ports [dict get $subckts $cell ports]
+    set nets {}
+    foreach device [dict get $subckts $cell instances] {
+        lassign $device name connected model
+        foreach net $connected {
+            if {$net ni $ports && $net ne "0"} {
+                lappend nets $instance.$net
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            lappend nets {*}[inner_nets $subckts $model $instance.$name]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Nets of one instance line of the bench, less ground
+proc cal::instance_nets {text instance} {
+    foreach line [spice_lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq $instance} {
+            # ngspice reads eq, ne, gt, lt, ge and le in v() as operators.
+            set nets {}
+            foreach net [lrange $words 1 end-1] {
+                if {$net ni {0 eq ne gt lt ge le}} {
+                    lappend nets $net
+                }
+            }
+            return [lsort -unique $nets]
+        }
+    }
+    error "the bench has no instance $instance"
+}
+
+# Trim source levels for a code, bit 4 first
+proc cal::trim_levels {code logic_hi} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "not a 5-bit code: $code"
+    }
+    set levels {}
+    foreach bit {4 3 2 1 0} {
+        lappend levels [expr {(($code >> $bit) & 1)*$logic_hi}]
+    }
+    return $levels
+}
+
+#------------------------------------------------------------------------------
+# Bench
+#------------------------------------------------------------------------------
+proc cal::read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc cal::ngspice {deck} {
+    set log [file rootname $deck].log
+    # Unbuffered, so that each message stays beside the step it belongs to
+    if {[catch {exec stdbuf -o0 -e0 ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    set text [read_text $log]
+    if {[regexp -line {^(Error|.*[Ff]atal).*$} $text line]} {
+        error "ngspice reported on $deck: $line"
+    }
+    return $text
+}
+
+# The deck's own values, printed as "PREFIX NAME = value"
+proc cal::printed {log prefix} {
+    set lines {}
+    foreach line [split $log \n] {
+        if {[regexp "^$prefix (.*)\$" $line -> figure]} {
+            lappend lines $figure
+        }
+    }
+    return [figures::parse [join $lines \n]]
+}
+
+# "guess NET = value" for every net, once each
+proc cal::guesses {log nets} {
+    set guess [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^guess (\S+) = (\S+)$} $line -> net value]} continue
+        if {[dict exists $guess $net]} {
+            error "guess of $net printed twice"
+        }
+        dict set guess $net [number $value "guess of $net"]
+    }
+    foreach net $nets {
+        if {![dict exists $guess $net]} {
+            error "no guess printed for $net"
+        }
+    }
+    return $guess
+}
+
+proc cal::run {root} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_TEMP SIGNOFF_SEED PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "environment variable $name is not set"
+        }
+    }
+    set dir  $::env(SIGNOFF_DIR)
+    set home $::env(SIGNOFF_TEMP)
+
+    # A mismatch sample carries its seed. Nominal runs add the transient
+    # reading and the full code sweep. Every run goes on to 25 us, because
+    # the operating points take their first guess from the soft-started core.
+    set nominal [expr {$::env(SIGNOFF_SEED) eq ""}]
+    set others  [other_temps $home]
+    set tend_us 25
+    set sweep   {16}
+    if {$nominal} {
+        set sweep {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend sweep $code
+        }
+    }
+
+    # circuit and nets
+    set search [read_text [file join $root benches cal_search.sp]]
+    regsub {(?n)^\.end\s*$} $search {} search
+    set circuit [lindex [regexp -inline {(?s)^(.*?)\n\.control\n} $search] 1]
+    if {$circuit eq ""} {
+        error "cal_search.sp has no control section"
+    }
+    set core [read_text [file join $root analog ldo_core.sp]]
+    set subckts [subckts "[read_text $::env(SIGNOFF_NETLIST)]\n$core"]
+    # The trim nets follow the code under test, so they get no guess.
+    set nets {}
+    foreach net [lsort -unique [concat [instance_nets $circuit xcore] [inner_nets $subckts ldo_core xcore]]] {
+        if {![string match trim* $net] && ![string match xcore.xdac.* $net]} {
+            lappend nets $net
+        }
+    }
+    set includes [list \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include [file join $root analog ldo_core.sp]"]
+
+    # The kit's compact models are OSDI; ngspice loads them from .spiceinit.
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1"
+    puts $init "set ng_nomodcheck"
+    foreach model [lsort [glob -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]] {
+        puts $init "osdi $model"
+    }
+    close $init
+    cd $dir
+
+    #--------------------------------------------------------------------------
+    # Search in transient
+    #--------------------------------------------------------------------------
+    set deck [open cal_search_run.sp w]
+    puts $deck "cal_search_run offset search at $::env(SIGNOFF_CORNER)"
+    puts $deck [join $includes \n]
+    puts $deck ".include [file join $root benches include nodeset.inc]"
+    puts $deck ".control"
+    puts $deck "set tend    = ${tend_us}u"
+    puts $deck "set readout = $nominal"
+    foreach net $nets {
+        puts $deck "save $net"
+    }
+    puts $deck ".endc"
+    puts $deck $search
+
+    # last state of the transient, the first guess of every operating point
+    puts $deck ".control"
+    foreach net $nets {
+        puts $deck "let guess = v($net)\[length(time) - 1\]"
+        puts $deck "echo \"guess $net = \$&guess\""
+    }
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+    set log [ngspice cal_search_run.sp]
+
+    set found [printed $log figure]
+    check_stops [figures::series $found stop_us [llength $cal::stops]] \
+        [figures::single $found end_us] $tend_us
+    set decided  [figures::series $found eo_minus_mir_mv 5]
+    set code     [figures::single $found code_found]
+    set logic_hi [number [figures::single $found logic_hi_v] "logic level"]
+    trim_levels $code $logic_hi
+    set guess [guesses $log $nets]
+
+    # ss sits on its end-of-ramp clamp in the held state, which the ramp
+    # reaches only about 20 us after SSREL. Newton iteration found that
+    # level from a guess above the clamp but not from one on the ramp, so
+    # ss is guessed at VIN.
+    dict set guess xcore.ss [dict get $guess vin]
+
+    #--------------------------------------------------------------------------
+    # Operating points with the code held
+    #--------------------------------------------------------------------------
+    # The circuit is the same text, so the same seed draws the same sample.
+    set points {}
+    lappend points [list held $home $code]
+    foreach other $others {
+        lappend points [list other $other $code]
+    }
+    foreach sweep_code $sweep {
+        lappend points [list sweep $home $sweep_code]
+    }
+
+    set deck [open cal_hold_run.sp w]
+    puts $deck "cal_hold_run held code at $::env(SIGNOFF_CORNER)"
+    puts $deck [join $includes \n]
+    puts $deck $circuit
+    foreach net $nets {
+        puts $deck ".nodeset v($net)=[dict get $guess $net]"
+    }
+    puts $deck ".control"
+    foreach point $points {
+        lassign $point kind temp held
+        foreach source {vt4 vt3 vt2 vt1 vt0} level [trim_levels $held $logic_hi] {
+            puts $deck "alter $source dc = $level"
+        }
+        puts $deck "option temp = $temp"
+        puts $deck "echo \"op_start $kind at code $held, $temp C\""
+        puts $deck "op"
+        puts $deck "let vout_op = v(vout)"
+        puts $deck "echo \"figure ${kind}_vout_v = \$&vout_op\""
+    }
+    puts $deck ".endc"
+    puts $deck ".end"
+    close $deck
+    set log [ngspice cal_hold_run.sp]
+    check_ops $log [llength $points]
+    set held [printed $log figure]
+
+    set other_errors {}
+    foreach volts [figures::series $held other_vout_v [llength $others]] {
+        lappend other_errors [error_mv $volts]
+    }
+    set table [sweep_table $sweep [figures::series $held sweep_vout_v [llength $sweep]]]
+
+    set result [dict create]
+    foreach value $decided {
+        dict lappend result eo_minus_mir_mv $value
+    }
+    dict set result code_found          $code
+    dict set result error_after_mv      [error_mv [figures::single $held held_vout_v]]
+    dict set result error_before_mv     [error_mv [dict get $table 16]]
+    dict set result error_other_temp_mv [worst $other_errors]
+    if {$nominal} {
+        dict set result error_after_tran_mv [error_mv [figures::single $found vout_tran_v]]
+        set best [best_code $table]
+        dict set result best_code  $best
+        dict set result code_error [expr {abs($code - $best)}]
+        set result [dict merge $result [trim_step $table]]
+    }
+    return $result
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "cal.tcl"} {
+    set root [pwd]
+    source [file join $root benches lib figures.tcl]
+    if {[catch {cal::run $root} result]} {
+        puts stderr "cal: $result"
+        exit 1
+    }
+    dict for {name values} $result {
+        foreach value $values {
+            puts "$name = $value"
+        }
+    }
+}
