@@ -2,15 +2,16 @@
 # cal.tcl  offset search and held-code operating points
 #------------------------------------------------------------------------------
 namespace eval cal {
-    variable target_v 1.2
-    variable cold     -40
-    variable hot      105
-    variable stops    {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5}
-}
+    variable target_v   1.2
+    variable cold       -40
+    variable hot        105
+    variable stops      {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5}
+    variable temp_steps 10
 
-# ngspice's messages for an operating point that Newton iteration alone
-# did not solve
-set cal::fallback {(?i)gmin stepping|source stepping|transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+    # ngspice's messages for an operating point that Newton iteration
+    # alone did not solve
+    variable fallback {(?i)gmin stepping|source stepping|transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+}
 
 #------------------------------------------------------------------------------
 # Measurements
@@ -396,11 +397,11 @@ proc cal::run {root} {
     # The circuit is the same text, so the same seed draws the same sample.
     set points {}
     lappend points [list held $home $code]
-    foreach other $others {
-        lappend points [list other $other $code]
-    }
     foreach sweep_code $sweep {
         lappend points [list sweep $home $sweep_code]
+    }
+    foreach other $others {
+        lappend points [list other $other $code]
     }
 
     set deck [open cal_hold_run.sp w]
@@ -416,10 +417,21 @@ proc cal::run {root} {
         foreach source {vt4 vt3 vt2 vt1 vt0} level [trim_levels $held $logic_hi] {
             puts $deck "alter $source dc = $level"
         }
-        puts $deck "option temp = $temp"
         puts $deck "echo \"op_start $kind at code $held, $temp C\""
-        puts $deck "op"
-        puts $deck "let vout_op = v(vout)"
+        if {$kind eq "other"} {
+            # Newton iteration did not reach the far end of the range from
+            # the guess at home, so temperature is stepped by a DC sweep,
+            # each point starting from the last.
+            set step [expr {($temp - $home)/double($cal::temp_steps)}]
+            puts $deck "dc temp $home $temp $step"
+            puts $deck "let vout_op = v(vout)\[length(v(vout)) - 1\]"
+            puts $deck "let temp_points = length(v(vout))"
+            puts $deck "echo \"figure temp_points = \$&temp_points\""
+        } else {
+            puts $deck "option temp = $temp"
+            puts $deck "op"
+            puts $deck "let vout_op = v(vout)"
+        }
         puts $deck "echo \"figure ${kind}_vout_v = \$&vout_op\""
     }
     puts $deck ".endc"
@@ -429,6 +441,11 @@ proc cal::run {root} {
     check_ops $log [llength $points]
     set held [printed $log figure]
 
+    foreach count [figures::series $held temp_points [llength $others]] {
+        if {$count != $cal::temp_steps + 1} {
+            error "a temperature sweep ended after $count of [expr {$cal::temp_steps + 1}] points"
+        }
+    }
     set other_errors {}
     foreach volts [figures::series $held other_vout_v [llength $others]] {
         lappend other_errors [error_mv $volts]
