@@ -42,13 +42,11 @@ xmnd  bias bias vss vss sg13_hv_nmos w=10u l=2u ng=2
 xmnp  pd   bias vss vss sg13_hv_nmos w=10u l=2u ng=2
 xmpd  pd   pd   vin vin sg13_hv_pmos w=4u  l=2u ng=1
 
-* Ib into PG and the equal bleed from VOUT, 90 uA
-* 90 uA keeps Mc's transconductance at the light end of a load step
-* high enough at 105 C; the quiescent limit allows little more.
-xmib0 pg   pd   vin vin sg13_hv_pmos w=36u l=2u ng=9
-xmib1 pg   pd   vin vin sg13_hv_pmos w=36u l=2u ng=9
-xmbl0 vout bias vss vss sg13_hv_nmos w=90u l=2u ng=18
-xmbl1 vout bias vss vss sg13_hv_nmos w=90u l=2u ng=18
+* Ib into PG and the equal bleed from VOUT, 50 uA
+xmib0 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
+xmib1 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
+xmbl0 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
+xmbl1 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
 
 * cascode bias current 2 uA, park current 0.5 uA
 xmik vcasc pd vin vin sg13_hv_pmos w=1.6u l=2u ng=1
@@ -59,16 +57,6 @@ xmip vpark pd vin vin sg13_hv_pmos w=0.4u l=2u ng=1
 * with VOUT near zero and the pass device held off.
 xmpk  vpark vpark vss vss sg13_hv_nmos w=20u l=0.5u ng=2
 xswpk eo_s  cal_h vpark vss sg13_hv_nmos w=4u l=0.6u ng=1
-
-* eo_s clamp while VOUT is low
-* A copy of Mc (1:6700) bounds eo_s to VOUT plus Mc's gate voltage at
-* about 20 mA, so the EA cannot wind eo_s up while VOUT is shorted. Its
-* switch has the 5 uA bias diode on its gate and VOUT on its source, so it
-* opens once VOUT passes about 0.4 V and the clamp carries nothing in
-* regulation. rcl holds the idle clamp node at eo_s.
-xmcl eo_s eo_s cl   vout sg13_hv_nmos w=0.3u l=0.5u  ng=1
-xmcs cl   bias vout vout sg13_hv_nmos w=20u  l=0.6u  ng=2
-xrcl eo_s cl   vss       rppd         w=0.5u l=770u
 
 * compensation, 10 pF
 xcc eo_s vss cap_cmim w=82u l=82u
