@@ -31,6 +31,7 @@ test: test-own signoff
 test-own: build/sar_cal.spice
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_gate_stress.tcl
+	tclsh tests/test_cal.tcl
 	$(MAKE) --no-print-directory test-netlist-pins
 	$(MAKE) --no-print-directory logic-sim
 
