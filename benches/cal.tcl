@@ -10,7 +10,8 @@ namespace eval cal {
 
     # ngspice's messages for an operating point that Newton iteration
     # alone did not solve
-    variable fallback {(?i)gmin stepping|source stepping|transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+    variable fallback {(?i)transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+    variable stepping {(?i)starting (dynamic gmin|true gmin|source) stepping}
 }
 
 #------------------------------------------------------------------------------
@@ -124,21 +125,28 @@ proc cal::check_stops {printed end_us tend_us} {
     }
 }
 
-# Each operating point starts at an "op_start" line; none may fall back.
+# Each operating point starts at an "op_start" line. None may end in the
+# transient fallback or fail; the points that Newton iteration reached
+# only through gmin or source stepping are counted and returned.
 proc cal::check_ops {log count} {
     variable fallback
+    variable stepping
     set current {}
     set seen 0
+    set stepped {}
     foreach line [split $log \n] {
         if {[regexp {^op_start (.*)$} $line -> current]} {
             incr seen
         } elseif {$current ne {} && [regexp $fallback $line]} {
-            error "the operating point at $current did not converge by Newton iteration: $line"
+            error "the operating point at $current did not converge: $line"
+        } elseif {$current ne {} && [regexp $stepping $line] && $current ni $stepped} {
+            lappend stepped $current
         }
     }
     if {$seen != $count} {
         error "$seen operating points ran, not $count"
     }
+    return [llength $stepped]
 }
 
 # Logical lines of SPICE text: comments dropped, continuations joined
@@ -438,7 +446,7 @@ proc cal::run {root} {
     puts $deck ".end"
     close $deck
     set log [ngspice cal_hold_run.sp]
-    check_ops $log [llength $points]
+    set stepped [check_ops $log [llength $points]]
     set held [printed $log figure]
 
     foreach count [figures::series $held temp_points [llength $others]] {
@@ -460,6 +468,7 @@ proc cal::run {root} {
     dict set result error_after_mv      [error_mv [figures::single $held held_vout_v]]
     dict set result error_before_mv     [error_mv [dict get $table 16]]
     dict set result error_other_temp_mv [worst $other_errors]
+    dict set result ops_by_stepping     $stepped
     if {$nominal} {
         dict set result error_after_tran_mv [error_mv [figures::single $found vout_tran_v]]
         set best [best_code $table]

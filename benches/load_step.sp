@@ -4,14 +4,17 @@
 *------------------------------------------------------------------------------
 .include $ROOT/analog/ldo_core.sp
 .param vin_ac=0
+.param power_up=1
 .include $ROOT/benches/include/regulating.inc
 
 *------------------------------------------------------------------------------
 * DUT and load step, 100 ns edges
 *------------------------------------------------------------------------------
+* The core powers up from zero and soft-starts, the 0.5 mA load comes at
+* 20 us, and the step is taken from 30 us, after the slow loop has settled.
 xcore vin vaon 0 vref vout en cal eq strobe ssrel trim4 trim3 trim2 trim1 trim0
 +     cmp bias_ok pg pg vfb vfb ldo_core
-iload vout 0 pwl(0 0.5m 2u 0.5m 2.1u 5m 12u 5m 12.1u 0.5m 22u 0.5m)
+iload vout 0 pwl(0 0 20u 0 21u 0.5m 30u 0.5m 30.1u 5m 40u 5m 40.1u 0.5m 50u 0.5m)
 
 .option method=gear reltol=1e-4
 
@@ -21,17 +24,17 @@ iload vout 0 pwl(0 0.5m 2u 0.5m 2.1u 5m 12u 5m 12.1u 0.5m 22u 0.5m)
 .control
 set num_threads=1
 save vout @n.xcore.xsum.xmc0.nsg13_hv_nmos[ids]
-tran 2n 22u
-meas tran v_before avg v(vout) from=1u to=2u
-meas tran v_low    min v(vout) from=2u to=12u
-meas tran v_5m     avg v(vout) from=11u to=12u
-meas tran v_high   max v(vout) from=12u to=22u
+tran 2n 50u uic
+meas tran v_before avg v(vout) from=29u to=30u
+meas tran v_low    min v(vout) from=30u to=40u
+meas tran v_5m     avg v(vout) from=39u to=40u
+meas tran v_high   max v(vout) from=40u to=50u
 
 * Mc's current, ten equal slices
 * Read by instance name, so it comes from a schematic run only.
 let i_mc = 10*@n.xcore.xsum.xmc0.nsg13_hv_nmos[ids]
-meas tran i_mc_light avg i_mc from=1u  to=2u
-meas tran i_mc_heavy avg i_mc from=11u to=12u
+meas tran i_mc_light avg i_mc from=29u to=30u
+meas tran i_mc_heavy avg i_mc from=39u to=40u
 let mc_current_500u_ua = 1e6*i_mc_light
 let mc_current_5m_ua   = 1e6*i_mc_heavy
 

@@ -4,6 +4,7 @@
 *------------------------------------------------------------------------------
 .include $ROOT/analog/ldo_core.sp
 .param vin_ac=0
+.param power_up=0
 .include $ROOT/benches/include/regulating.inc
 
 *------------------------------------------------------------------------------

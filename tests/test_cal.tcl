@@ -106,10 +106,17 @@ must_fail stops_count {cal::check_stops [lrange $stops 0 8] 25 25}
 must_fail stops_end   {cal::check_stops $stops 21.3 25}
 
 set log "Note: vvin: dc value used for op\nop_start held at code 16, 27 C\nfigure held_vout_v = 1.2\nop_start other at code 16, 105 C\nfigure other_vout_v = 1.2\n"
-check ops_good        {[catch {cal::check_ops $log 2}] == 0}
+check ops_good        {[cal::check_ops $log 2] == 0}
 must_fail ops_count   {cal::check_ops $log 3}
-must_fail ops_gmin    {cal::check_ops "$log\nNote: Starting dynamic gmin stepping\n" 2}
 must_fail ops_optran  {cal::check_ops "$log\nNote: Transient op started\n" 2}
+must_fail ops_failed  {cal::check_ops "$log\nWarning: source stepping failed\nError: no convergence\n" 2}
+
+# points that needed stepping are counted once each, in either order
+set first  "op_start a\nNote: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nop_start b\n"
+set second "op_start a\nop_start b\nNote: Starting true gmin stepping\n"
+check ops_step_first  {[cal::check_ops $first 2] == 1}
+check ops_step_second {[cal::check_ops $second 2] == 1}
+check ops_step_both   {[cal::check_ops "${first}Note: Starting true gmin stepping\n" 2] == 2}
 
 set guess_log "guess vout = 1.19\nchatter\nguess xcore.ss = 2.7\n"
 set guess [cal::guesses $guess_log {vout xcore.ss}]
