@@ -12,13 +12,25 @@ xmd bias bias vss vss sg13_hv_nmos w=16u l=2u ng=4
 * AC coupling from VIN, 10 pF
 xcc vin ng cap_cmim w=82u l=82u
 
-* pseudo-resistor to the diode, corner far below 5 kHz
-xpr1 nm nm bias bias sg13_hv_pmos w=0.5u l=2u ng=1
-xpr2 nm nm ng   ng   sg13_hv_pmos w=0.5u l=2u ng=1
+* gate bias resistor, 5 MOhm in ten segments
+* The high-pass corner with the 10 pF is about 3 kHz. A pseudo-resistor
+* left the gate without a DC level below gmin when cold, so the core's
+* operating point did not converge. The segments' bodies sit on VIN, so
+* their capacitance adds to the coupling instead of loading it.
+xrg0 bias rg1  vin rppd w=0.5u l=962u
+xrg1 rg1  rg2  vin rppd w=0.5u l=962u
+xrg2 rg2  rg3  vin rppd w=0.5u l=962u
+xrg3 rg3  rg4  vin rppd w=0.5u l=962u
+xrg4 rg4  rg5  vin rppd w=0.5u l=962u
+xrg5 rg5  rg6  vin rppd w=0.5u l=962u
+xrg6 rg6  rg7  vin rppd w=0.5u l=962u
+xrg7 rg7  rg8  vin rppd w=0.5u l=962u
+xrg8 rg8  rg9  vin rppd w=0.5u l=962u
+xrg9 rg9  ng   vin rppd w=0.5u l=962u
 
 * settle the gate while calibrating
-* The pseudo-resistor takes milliseconds, so the gate is tied to the
-* diode while CAL_H is high.
+* The bias resistor takes about 50 us to settle, so the gate is tied to
+* the diode while CAL_H is high.
 xsw ng cal_h bias vss sg13_hv_nmos w=1u l=0.6u ng=1
 
 * transconductor, 1:8 of the diode

@@ -3,9 +3,11 @@ tomtit-rail design notes
 ==========================================
 
 Each entry records a failure met while designing: the symptom, its
-cause, the fix and the run that showed it. Runs named ``dev ...`` are
-``signoff sim`` runs of the development decks under ``benches/dev`` with
-the configuration that each note names; they are not part of CI.
+cause, the fix and the run that showed it. Runs named ``dev ...`` were
+``signoff sim`` runs of development decks under ``benches/dev``, or plain
+ngspice runs of copies of a bench's deck. Those decks have since been
+removed, because CI never ran them. Every other run named here is a
+``signoff sim`` run of the named bench on the schematic.
 
 1. Rejection at 1 MHz
 =====================
@@ -144,18 +146,50 @@ Fix
 
 Symptom
    In the mismatch run of the cal bench, 8 of 30 samples reported an
-   error of 1200 mV: the operating point after the search failed Newton
-   iteration and ngspice's transient fallback settled at VOUT = 0
-   (signoff run, cal, tt_3v3_27C samples).
+   error of 1200 mV (signoff run, cal, tt_3v3_27C samples). An operating
+   point at code 16 over the 30 samples, from ngspice's default guess,
+   converged in 21 only through gmin stepping, and 9 fell to VOUT
+   between -0.04 and -0.24 V (dev operating points).
 Cause
-   The whole core has more than one DC solution, and with mismatch the
-   Newton iteration from the default guess did not reach the regulating
-   one.
+   Not a second solution of the core. Newton iteration, gmin stepping
+   and source stepping all failed from the default guess, and ngspice's
+   transient fallback read the bench's PWL supplies at time 0, which
+   gives the unpowered core.
 Fix
-   The bench no longer uses an operating point: after the search the
-   transient goes on with SSREL, a 1 mA load and the code held, and VOUT
-   is averaged over 24 to 25 us, then over 28 to 29 us at mid-scale. Run
-   only at tt_3v3_27C so far (0.80 mV); the mismatch run is pending.
+   The held-code operating points run in a second ngspice run whose
+   first guess is every net at the end of the search transient. From a
+   full guess, the failing sample converged by Newton iteration in
+   0.33 s (dev operating point, sample 2).
+
+3.4 Soft-start node in the first guess
+--------------------------------------
+
+Symptom
+   From the transient's last point, the operating point of tt sample 2
+   still failed.
+Cause
+   ss is still ramping at 25 us (about 1.13 V), below its clamp.
+Fix
+   The guess for ss is VIN, which converged in 0.27 s. A guess taken
+   from the state just after CAL falls (15.5 us) failed even with that.
+
+3.5 Operating points at -40 C
+----------------------------
+
+Symptom
+   The held-code operating points at -40 C need gmin stepping at every
+   corner (cal, three corners, nominal devices), while those at 27 C
+   and 105 C converge by Newton iteration. A transient at -40 C with the
+   same code reaches 1.1993 V (tt, sample 2), so the solution exists.
+Cause
+   Not found. Nodes held only by leakage at cold are the likely cause:
+   1 GOhm from every net to ground, a diagnosis only, let a temperature
+   sweep reach -40 C. The trim DAC's pnp is named in every failed
+   operating point at ss_2v7_m40C (section 8.3).
+Fix
+   Open. The cal bench counts the points that needed gmin or source
+   stepping (own row ``cal_op_newton``) and fails a run only on the
+   transient fallback or a point that did not converge.
 
 4. Load step
 ============
@@ -177,6 +211,55 @@ Attempt 1
    96.3 mV, but the operating point of the loop bench at 50 uA
    (tt_3v3_27C) and of the psr bench (ss_2v7_m40C) no longer converged,
    so the change was reverted. The row stays pending.
+Attempt 2
+   Ib raised to 90 uA, the most that the quiescent limit allows. The
+   undershoot was 72.4 mV at tt_3v3_27C and 62.4 mV at ss_2v7_m40C
+   (load_step), about 91 mV at ff with 3.6 V and 95.7 mV at ff with
+   2.7 V and 105 C (dev runs at VAON 1.2 V). Mc carried 140 and 540 uA
+   on the two plateaus against 100 and 495 uA at 50 uA. The operating
+   point of the psr and loop benches at ss_2v7_m40C then failed every
+   fallback, so the change was reverted. A load-following part of Ib,
+   filtered below the slow loop, would need its own equal bleed from
+   VOUT, because after a 5 to 0.05 mA release the filtered current
+   exceeds the light load. It was not built.
+
+4.2 Operating point of the transient benches at ss_2v7_m40C
+------------------------------------------------------------
+
+Symptom
+   With the trim DAC of section 8.1, the load_step and overload benches
+   at ss_2v7_m40C stopped with "Transient op failed", naming the DAC's
+   pnp (load_step, overload, three corners).
+Cause
+   The whole core's operating point at -40 C (section 3.5). The same
+   deck with the pnps replaced by an NMOS diode converged (dev
+   operating point).
+Fix
+   Both benches start from zero with the supplies ramped in 2 us, CAL
+   high until 12 us and SSREL at 12.5 us, so they need no operating
+   point. A first version left CAL low from the start, so the FFA's gate
+   charged through its coupling capacitor and never returned to its
+   bias, and the undershoot read 69.6 mV at tt_3v3_27C instead of
+   84.6 mV. With CAL first, the figures match the earlier
+   operating-point start (84.6, 71.3 and 107.3 mV).
+
+4.3 Overshoot after an overload
+-------------------------------
+
+Symptom
+   VOUT peaks at 1.71 to 1.77 V after a 2 us short through 1 Ohm is
+   released (overload, three corners).
+Cause
+   The EA winds eo_s up while VOUT is held low, and nothing limits it.
+Attempt 1
+   A 1:400 copy of Mc from eo_s to VOUT, through a switch whose gate
+   sits on the 5 uA bias diode, so that it conducts only while VOUT is
+   below about 0.4 V. On release Mc's gate capacitance lifts eo_s by
+   about 0.4 V, so the switch must be wide (20 um). VOUT then peaked at
+   1.199 V at tt_3v3_27C and ff_3v6_105C at every load, with load
+   regulation and undershoot unchanged. The operating point at
+   ss_2v7_m40C then failed at most loads, so the clamp was reverted.
+   Still open.
 
 5. Bias and shifters
 ====================
@@ -230,3 +313,62 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    Icarus 13 rejects the kit's edge-sensitive ``ifnone`` paths; the make
    rule builds a copy without them in ``build/logic``. They carry only
    zero delays.
+
+8. Trim over temperature
+========================
+
+8.1 Trim step grew with temperature
+   The unit current was a fixed fraction of the constant-gm bias, while
+   the input pair's gm in weak inversion falls as 1/T. The step at the
+   input went from 0.652 to 1.183 mV from -40 C to 105 C at tt_3v3_27C
+   (trim_lsb on the first cut's DAC). The unit current is now V_BE of a
+   pnp across rppd of the bias resistor's kind, which gives 0.787 to
+   0.824 mV at every corner at -40, 27 and 105 C (trim_lsb), except the
+   case of 8.4.
+8.2 Reference finger width
+   With 5 um fingers on the DAC's reference diode, the unit current fell
+   only 1.21 times from -40 C to 105 C while the resistor current fell
+   1.51 times. Fingers as narrow as a unit (0.5 um) fixed the ratio.
+8.3 pnp in every failed operating point at -40 C
+   The load_step deck's operating point at ss_2v7_m40C failed every
+   fallback with the pnps and converged with an NMOS diode in their
+   place (dev operating points). An NMOS diode in place of the pnp was
+   tried as the unit's reference: its step grew from 0.61 to 0.75 mV
+   over temperature (trim_lsb, nine points), outside the window between
+   a 0.9 mV step and an 11 mV range, so the pnp stays. The cause is
+   open (section 3.5).
+8.4 Second operating point of the EA at ss_2v7_m40C and 27 C
+   From some starting points, codes 28 to 31 settle in a state whose
+   input offset is shifted by about -6.5 mV whatever the code, with mir
+   48 mV lower. trim_lsb then reads a step of 1.056 mV and a step
+   balance of 1.505 (trim_lsb, ss_2v7_m40C at 27 C). The first cut's
+   DAC shows one state only. Tighter tolerances did not remove it. The
+   cause is open; the rows ``trim_lsb`` and ``trim_step_balance``
+   show it.
+
+9. Calibration read-out and stress
+==================================
+
+9.1 Search two codes low at the hot corner
+   At ff_3v6_105C, cal_h is only 2.335 V because the up-shifter clamps
+   its output, while eo sat at 2.372 V. The isolation PMOS between eo
+   and eo_s conducted (0.97 nA at a gate-source voltage of 0.04 V) and
+   held eo 250 mV below mir in calibration, so eo - mir moved only 25 to
+   30 mV a code. Its gate now comes from mir through a long PMOS while
+   calibrating and is pulled to VSS otherwise. The search then found
+   code 15 with 0.88 mV (cal, ff_3v6_105C, nominal devices) against
+   code 14 with 3.55 mV before, and eo - mir moves 100 to 120 mV a
+   code. A gate tied to eo instead also fixed the search but stopped the
+   operating point of psr and loop converging at ss_2v7_m40C.
+9.2 VIN across a down-shifter gate without VAON
+   The gate-stress scan found 3.6 V gate to source on the down-shifter's
+   VIN-absent pull-up with VIN up and VAON absent (gate_stress,
+   ff_3v6_105C and tt_3v3_27C at 3.6 V), because its gate sat on VIN
+   and its source on VAON. Its gate now sits on a diode stack at about
+   0.75 VIN, 2.72 V at 3.6 V (dev operating point).
+9.3 Power-up stalled without VAON
+   The gate-stress deck with VAON absent stopped with "timestep too
+   small" on vref during the VIN ramp (gate_stress, tt_3v3_27C at 3.6 V).
+   10 fF from every node to ground, the system bench's wiring estimate,
+   let it run.
+
