@@ -187,9 +187,19 @@ Cause
    sweep reach -40 C. The trim DAC's pnp is named in every failed
    operating point at ss_2v7_m40C (section 8.3).
 Fix
-   Open. The cal bench counts the points that needed gmin or source
-   stepping (own row ``cal_op_newton``) and fails a run only on the
-   transient fallback or a point that did not converge.
+   The FFA's gate was biased by a pseudo-resistor of two PMOS diodes,
+   whose conductance at -40 C falls below gmin, so the gate had no DC
+   level. It is now biased by 5 MOhm of rppd in ten segments (a 3 kHz
+   high-pass corner with the 10 pF coupling). Every held-code, sweep and
+   other-temperature point then converged by Newton iteration (cal,
+   three corners, nominal devices, 0 points needing gmin stepping).
+   The cal bench counts the points that needed gmin or source stepping
+   (own row ``cal_op_newton``) and fails a run on the transient fallback
+   or a point that did not converge. The same change left psr at
+   ss_2v7_m40C and loop at ff_3v6_105C reaching their operating point
+   only through the transient fallback, where the pseudo-resistor had
+   needed gmin stepping alone. Nodes held only by leakage are not all
+   found, and this stays open.
 
 4. Load step
 ============
