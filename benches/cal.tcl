@@ -1,6 +1,8 @@
 #------------------------------------------------------------------------------
 # cal.tcl  offset search and held-code operating points
 #------------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] lib netlist.tcl]
+
 namespace eval cal {
     variable target_v   1.2
     variable cold       -40
@@ -149,57 +151,6 @@ proc cal::check_ops {log count} {
     return [llength $stepped]
 }
 
-# Logical lines of SPICE text: comments dropped, continuations joined
-proc cal::spice_lines {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        regsub {;.*$} $line {} line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# subckt name -> dict of ports and instances {name nets model}
-proc cal::subckts {text} {
-    set found [dict create]
-    set inside {}
-    foreach line [spice_lines $text] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        switch -glob -- [lindex $words 0] {
-            .subckt {
-                set inside [lindex $words 1]
-                dict set found $inside ports [lrange $words 2 end]
-                dict set found $inside instances {}
-            }
-            .ends {
-                set inside {}
-            }
-            x* {
-                if {$inside eq ""} continue
-                set plain {}
-                foreach word $words {
-                    if {[string first = $word] < 0} {
-                        lappend plain $word
-                    }
-                }
-                if {[llength $plain] < 3} {
-                    error "instance line without nets: $line"
-                }
-                dict with found $inside {
-                    lappend instances [list [lindex $plain 0] [lrange $plain 1 end-1] [lindex $plain end]]
-                }
-            }
-        }
-    }
-    return $found
-}
-
 # Every net inside instance of cell, by its hierarchical name
 proc cal::inner_nets {subckts cell instance} {
     if {![dict exists $subckts $cell]} {
@@ -207,7 +158,7 @@ proc cal::inner_nets {subckts cell instance} {
     }
     set ports [dict get $subckts $cell ports]
     set nets {}
-    foreach device [dict get $subckts $cell instances] {
+    foreach device [dict get $subckts $cell elements] {
         lassign $device name connected model
         foreach net $connected {
             if {$net ni $ports && $net ne "0"} {
@@ -223,7 +174,7 @@ proc cal::inner_nets {subckts cell instance} {
 
 # Nets of one instance line of the bench, less ground
 proc cal::instance_nets {text instance} {
-    foreach line [spice_lines $text] {
+    foreach line [netlist::lines $text] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq $instance} {
             # ngspice reads eq, ne, gt, lt, ge and le in v() as operators.
@@ -334,7 +285,7 @@ proc cal::run {root} {
         error "cal_search.sp has no control section"
     }
     set core [read_text [file join $root analog ldo_core.sp]]
-    set subckts [subckts "[read_text $::env(SIGNOFF_NETLIST)]\n$core"]
+    set subckts [netlist::parse "[read_text $::env(SIGNOFF_NETLIST)]\n$core"]
     # The trim nets follow the code under test, so they get no guess.
     set nets {}
     foreach net [lsort -unique [concat [instance_nets $circuit xcore] [inner_nets $subckts ldo_core xcore]]] {

@@ -4,31 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib figures.tcl]
 source [file join $root benches cal.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc must_fail {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: no error raised"
-    }
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
+source [file join $root tests lib check.tcl]
 
 # VOUT for every code: 1.22 V at code 0 falling 1.25 mV a code
 proc ramp_table {} {
@@ -139,13 +115,12 @@ xm n1 b
 xr p q 0 rppd w=1u l=2u
 .ends inner
 }
-set cells [cal::subckts $netlist]
+set cells [netlist::parse $netlist]
 check nets_inner      {[cal::inner_nets $cells top xcore] eq {xcore.n1 xcore.n2 xcore.x1.q}}
 must_fail nets_absent {cal::inner_nets $cells other xcore}
-must_fail nets_bare   {cal::subckts ".subckt top a\nxbad inner\n.ends"}
+must_fail nets_bare   {netlist::parse ".subckt top a\nxbad inner\n.ends"}
 
 check bench_nets      {[cal::instance_nets "xcore vin 0 eq vout\n+ pg top" xcore] eq {pg vin vout}}
 must_fail bench_none  {cal::instance_nets "xother a b top" xcore}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

@@ -3,27 +3,7 @@
 #------------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches gate_stress.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc must_fail {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: no error raised"
-    }
-}
+source [file join $root tests lib check.tcl]
 
 #------------------------------------------------------------------------------
 # flattening
@@ -95,5 +75,4 @@ close $handle
 must_fail raw_short   {netlist::raw_last $bad}
 must_fail raw_missing {netlist::raw_last [file join $folder none.raw]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

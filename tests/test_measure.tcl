@@ -5,31 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib figures.tcl]
 source [file join $root benches lib waves.tcl]
 source [file join $root benches system_figures.tcl]
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $condition"
-    }
-}
-
-proc must_fail {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: no error raised"
-    }
-}
-
-proc near {a b tolerance} {
-    return [expr {abs($a - $b) <= $tolerance}]
-}
+source [file join $root tests lib check.tcl]
 
 #------------------------------------------------------------------------------
 # figures
@@ -147,5 +123,4 @@ set broken [synthetic]
 dict set broken strobe_v [lrepeat [llength [dict get $broken time]] 0.0]
 must_fail system_no_strobe {system_figures $broken 1.2}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary
