@@ -101,6 +101,33 @@ Fix
    power-up instead: VIN and VAON ramp from zero in 2 us and the
    transient skips the operating point (``uic``).
 
+2.4 Bias block without an operating point at 2.7 V and -40 C
+-----------------------------------------------------------
+
+Symptom
+   The bias block on its own, enabled and with its outputs held at 1.5
+   to 1.7 V, failed Newton iteration, both gmin methods and source
+   stepping at ss_2v7_m40C, and converged only through the transient
+   fallback. At 27 C it needed gmin stepping (dev operating points).
+   Every MOS diode fed only by a current needed gmin stepping at that
+   corner, and psr still needed it with the trim DAC's pnps replaced by
+   NMOS diodes (dev runs).
+Cause
+   The gate of the triode NMOS that trims the bias current's slope sits
+   on three stacked diodes, which run out of headroom at 2.7 V and
+   -40 C. The node settles 24 mV below VIN and the PMOS that feeds it is
+   in triode. The trim DAC's pnps add a node (ve) with almost no
+   conductance until their current flows (about 3e-23 A of saturation
+   current at -40 C).
+Fix
+   Open. Two diodes instead of three made the trim step at ss_2v7_m40C
+   and 27 C worse (1.670 mV) and sent a loop operating point to the
+   transient fallback. A start diode across the pnps let the load_step
+   operating point converge but sent three of the loop bench's five
+   points to the transient fallback, with a PG pole of 0.20 Hz instead of
+   12.8 MHz, so it was rejected. The benches that can start from a
+   power-up now do (section 4.2).
+
 3. Calibration bench
 ====================
 
@@ -347,14 +374,14 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    over temperature (trim_lsb, nine points), outside the window between
    a 0.9 mV step and an 11 mV range, so the pnp stays. The cause is
    open (section 3.5).
-8.4 Second operating point of the EA at ss_2v7_m40C and 27 C
-   From some starting points, codes 28 to 31 settle in a state whose
-   input offset is shifted by about -6.5 mV whatever the code, with mir
-   48 mV lower. trim_lsb then reads a step of 1.056 mV and a step
-   balance of 1.505 (trim_lsb, ss_2v7_m40C at 27 C). The first cut's
-   DAC shows one state only. Tighter tolerances did not remove it. The
-   cause is open; the rows ``trim_lsb`` and ``trim_step_balance``
-   show it.
+8.4 Trim step wrong at ss_2v7_m40C and 27 C
+   trim_lsb reads a step of 1.056 mV and a step balance of 1.505 there,
+   against 0.787 to 0.824 mV and 1.000 elsewhere (trim_lsb, nine
+   points). Its operating point at code 31 is taken from ngspice's
+   transient fallback after gmin and source stepping fail, so the
+   figure belongs to a point that nobody chose. The first cut's DAC
+   converged there. Tighter tolerances did not help. Open, with the
+   operating points of section 2.4.
 
 9. Calibration read-out and stress
 ==================================

@@ -161,8 +161,10 @@ of the changes (R17 to R21) are listed below.
      - The cal bench takes its held-code points from a full first guess
        (design note 3.3), the load_step and overload benches start from
        a power-up (design note 4.2), the FFA's gate has a resistor bias
-       (design note 3.5). Nodes held only by leakage at -40 C are not
-       all found.
+       (design note 3.5). The bias block alone has no operating point by
+       Newton iteration at 2.7 V and -40 C, because its triode gate stack
+       lacks headroom (design note 2.4); that and other nodes held only
+       by leakage are open.
      - Own row ``cal_op_newton`` counts the cal bench's points that
        needed gmin or source stepping: 0 at tt_3v3_27C and ss_2v7_m40C.
        psr at ss_2v7_m40C reaches its operating point only through the
@@ -199,8 +201,8 @@ of the changes (R17 to R21) are listed below.
      - The pnp-based unit keeps I_unit/gm within about +/-4 %, and its
        resistor is the bias resistor's rppd.
      - trim_lsb rows: step 0.787 to 0.824 mV, range 11.80 to 13.19 mV
-       each side, except the second operating point at ss_2v7_m40C and
-       27 C (1.056 mV, design note 8.4, listed).
+       each side, except ss_2v7_m40C at 27 C, whose code-31 point comes
+       from the transient fallback (1.056 mV, design note 8.4, listed).
    * - R21
      - One p-well for Mc and its cascode breaks LVS and costs Mc
        headroom.

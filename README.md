@@ -9,7 +9,9 @@ device's drain conductance, so VIN ripple near 1 MHz is rejected where a
 plain loop has run out of gain. The error amplifier's offset is nulled at
 every power-up by a 5-bit trim in its folded branches, set by a
 successive-approximation search that reads the amplifier through a
-StrongARM comparator.
+StrongARM comparator. The trim's unit current is V_BE of a pnp across
+rppd, so that one code moves the input by about 0.8 mV from -40 C to
+105 C and a code found cold still holds hot.
 
 ## 1. Block diagram
 
@@ -95,9 +97,16 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | synthesises the logic to the kit's standard cells and runs the whole regulator at tt_3v3_27C, printing its figures |
-| `make test` | the project's own tests (measurement scripts, netlist pin order, Icarus bench of the logic), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | the project's own tests (measurement scripts, gate-stress scan, cal bench, netlist pin order, Icarus bench of the logic), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`.ci/run` installs what is missing and runs `make test`.
+`.ci/run` installs what is missing and runs `make test`. Two more
+targets make records that are too long for CI, with the configuration
+`benches/records.toml`:
+
+| Command | What it does |
+|---|---|
+| `make power-up` | the whole circuit powered up with VIN ramped over 20 us and EN high, and with VAON and EN arriving after VIN (about 19 minutes each) |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges |
 
 ## 5. Files
 
@@ -105,8 +114,9 @@ Two commands do all the work on a fresh machine:
 |---|---|
 | `analog/` | one subcircuit a block; `ldo_core.sp` and `tomtit_rail.sp` are the levels above |
 | `rtl/` | calibration and sequencing logic |
-| `benches/` | ngspice testbenches and their Tcl measurement scripts |
+| `benches/` | ngspice testbenches, the command benches `cal.tcl` and `gate_stress.tcl`, and `records.toml` for runs kept out of CI |
+| `benches/lib/` | Tcl helpers of the benches: figures, waveforms, netlist flattening, ngspice runs |
 | `scripts/`, `mk/` | synthesis and netlisting |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | own tests; `tests/cases/` holds their inputs |
+| `tests/` | own tests; `tests/cases/` holds their inputs, `tests/lib/` their shared checks |
 | `doc/` | design review and design notes |
