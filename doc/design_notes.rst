@@ -259,6 +259,15 @@ Attempt 2
    filtered below the slow loop, would need its own equal bleed from
    VOUT, because after a 5 to 0.05 mA release the filtered current
    exceeds the light load. It was not built.
+Attempt 3
+   Ib of 90 uA again, with the load_step bench starting from a power-up
+   (section 4.2) and the FFA's gate on its resistor bias (section 3.5).
+   loop at ss_2v7_m40C converged (pm_50u 74.3 deg), but psr there
+   reached its operating point only through the transient fallback and
+   read 60.1 dB at 10 kHz with 88.7 uA/V of Mc ripple against 70.0 dB
+   and 3.8 uA/V at 50 uA of Ib, a point away from regulation (psr and
+   loop, ss_2v7_m40C). Not kept. The undershoot can be met with more Ib
+   once the operating points of section 2.4 are solved.
 
 4.2 Operating point of the transient benches at ss_2v7_m40C
 ------------------------------------------------------------
