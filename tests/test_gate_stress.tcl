@@ -14,6 +14,7 @@ set text {
 xmn a b vss vss sg13_hv_nmos w=1u
 + l=0.6u ; rated length
 xr  a b vss rppd w=1u l=10u
+xq  vss vss a pnpMPA a=20p p=18u
 .ends leaf
 .subckt top vin out vss
 xp  out g vin vin sg13_hv_pmos w=2u l=0.5u

@@ -4,8 +4,9 @@
 namespace eval netlist {
     variable mos_models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
 
-    # kit passives and wire estimates, which hold no gate
-    variable passives {rppd rsil rhigh cap_cmim cap_rfcmim cparasitic}
+    # kit devices without a MOS gate, and wire estimates
+    variable passives {rppd rsil rhigh cap_cmim cap_rfcmim cparasitic
+                       pnpmpa npn13g2 npn13g2l npn13g2v dantenna dpantenna}
 }
 
 # Logical lines of a SPICE text, lower case, comments and continuations
