@@ -105,7 +105,8 @@ below.
        (design note 9.2).
      - ``gate_stress`` scans every MOS device of ldo_core in four
        settled states at VIN 3.6 V (own rows ``gate_stress_hv``,
-       ``gate_stress_lv``, ``gate_stress_vaon_off``; section 5).
+       ``gate_stress_lv``, ``gate_stress_vaon_off``; section 5). Two EA
+       switches exceed 3.3 V at ff_3v6_105C; listed.
 
 2. Findings of the first cut's runs and of the changed plan
 ===========================================================
@@ -166,15 +167,16 @@ of the changes (R17 to R21) are listed below.
        lacks headroom (design note 2.4); that and other nodes held only
        by leakage are open.
      - Own row ``cal_op_newton`` counts the cal bench's points that
-       needed gmin or source stepping: 0 at tt_3v3_27C and ss_2v7_m40C.
-       psr at ss_2v7_m40C reaches its operating point only through the
-       transient fallback (listed in signoff/pending).
+       needed gmin or source stepping: 0 at every corner. psr at
+       ss_2v7_m40C reaches its operating point only through the transient
+       fallback, and loop at ff_3v6_105C has none at 5 mA (listed).
    * - R16
      - Supply rejection was never run over mismatch.
      - may lose psr_1meg margin
      - none until a run shows a need
-     - Own row ``psr_1meg_mismatch``, 30 samples at tt_3v3_27C; its
-       figures come from CI's run.
+     - Own row ``psr_1meg_mismatch``, 30 samples at tt_3v3_27C: worst
+       40.22 dB over 29 samples, sample 11 without an operating point
+       (make test at commit 6fe965b; listed).
    * - R17
      - A copy of the pass current fed into PG makes the undershoot worse.
      - breaks undershoot
@@ -243,8 +245,9 @@ The cases found by reading the plan a second time are answered below.
    * - C4
      - Full-swing control signals hold 3.6 V across hv gates in lasting
        states.
-     - Fixed. The whole-core scan finds at most 3.08 V in the lasting
-       states at 3.6 V.
+     - Partly fixed. The whole-core scan finds the shifters and
+       comparator within 3.3 V, but two EA switches reach 3.40 V (EN
+       low) and 3.38 V (VAON absent) at ff_3v6_105C; listed.
      - gate_stress (section 5)
 
 4. Block figures
@@ -303,27 +306,42 @@ psr from another, of the same circuits).
 
 ``gate_stress`` powers the core up with static controls in each state,
 lets it settle for 30 us, and reads every MOS device's terminal voltages
-from the last point. The worst figures at VIN 3.6 V are listed below
-(commit f85c973 for the lasting states, which did not change after).
+from the last point. The worst figures at VIN 3.6 V are listed below,
+first at commit f85c973 (first cut's EA and trim DAC) and then at commit
+6fe965b with the scan's parser mended to skip the trim DAC's pnp.
 
 .. list-table::
    :header-rows: 1
 
    * - State
-     - tt_3v3_27C at 3.6 V
-     - ff_3v6_105C
+     - tt at 3.6 V, f85c973
+     - ff_3v6_105C, f85c973
+     - tt at 3.6 V, 6fe965b
+     - ff_3v6_105C, 6fe965b
    * - EN low, worst hv abs(VGS) (V)
-     - 3.08 (EA's EQ switch PMOS)
+     - 3.08 (EA's EQ PMOS)
      - 2.86
+     - 3.21 (EA's EQ PMOS)
+     - 3.40 (EA's EQ PMOS)
    * - regulating at 50 uA and 5 mA (V)
-     - 2.75 (up-shifter pull-up)
+     - 2.75
      - 2.86
-   * - VAON absent, before design note 9.2 (V)
-     - 3.60 (down-shifter pull-up)
-     - 3.60
+     - 2.88
+     - 2.86
+   * - VAON absent (V)
+     - 3.60 (down-shifter)
+     - 3.60 (down-shifter)
+     - 3.21 (EA's isolation PMOS)
+     - 3.38 (EA's isolation PMOS)
    * - lv devices, largest terminal pair (V)
      - 1.20
      - 1.32
+     - 1.20
+     - 1.32
+
+The EA's switch changes for the hot search (design note 9.1) raised the
+EN-low and VAON-absent figures above 3.3 V at ff_3v6_105C. Both rows are
+listed in signoff/pending.
 
 6. Power-up runs
 ================

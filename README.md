@@ -54,35 +54,57 @@ VAON.
 
 ## 3. Results
 
-The figures below come from one `signoff run signoff/tomtit_rail.toml`
-on the schematic (kind models), including cal_error_corners, which came from the
-earlier version of the cal bench (final operating point). The reworked
-cal bench, which reads VOUT from the transient, has run only at
-tt_3v3_27C (0.80 mV, `signoff sim`). "pending" rows
-are listed in `signoff/pending` with their reason.
+The figures below come from one `make test` (own tests, then
+`signoff run signoff/tomtit_rail.toml`) at commit 6fe965b, on the
+schematic (kind models); no block is drawn yet, so every figure is a
+schematic figure. That run ended SIGNOFF FAIL because of a parser gap in
+the gate-stress scan, which was mended afterwards; the gate-stress
+figures come from `signoff sim` after the mend. Rows marked pending are
+listed in `signoff/pending` with their reason.
 
-| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
-|---|---|---|---|---|---|
-| psr_1meg (dB) | >= 30 (stretch 40) | 41.1 | 46.3 | 38.7 | schematic |
-| psr_10k (dB) | >= 50 | 72.1 | 72.7 | 68.5 | schematic |
-| pm_50u (deg) | >= 45 | 72.9 | 76.5 | 71.5 | schematic |
-| pm_5m (deg) | >= 45 | 89.6 | 89.9 | 89.5 | schematic |
-| undershoot (mV) | <= 100 | 84.5 | 71.3 | 107.2 (pending) | schematic |
-| cal_error_corners (mV) | <= 8 | 0.93 | 0.58 | 3.66 | schematic |
-| cal_error, 30 samples (mV) | <= 8 | pending | | | schematic |
-| startup t_ready (us) | <= 30 | 21.7 | 23.9 | 21.1 | schematic, whole circuit |
-| function_tt / function (mV) | <= 12 / 24 | 0.95 | 0.63 | 3.66 | schematic, whole circuit |
-| iq (uA) | <= 150 at tt | 104.3 | 88.8 | 110.8 | schematic, whole circuit |
-| bias_start (us) | <= 5 | 0.19 | 0.23 | 0.47 | schematic |
-| ready_vout, own row (mV) | <= 12 | 0.90 | 0.56 | 3.61 | schematic, whole circuit |
-| ready_time, own row (us) | <= 30 | 27.5 | 28.5 | 27.5 | schematic, whole circuit |
-| model_psr, logic, flow rows | | pending | | | not built |
+| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C |
+|---|---|---|---|---|
+| psr_1meg (dB) | >= 30 (stretch 40) | 40.95 | 45.93 | 38.58 |
+| psr_10k (dB) | >= 50 | 71.32 | 69.93 | 67.73 |
+| pm_50u (deg) | >= 45 | 72.87 | 76.47 | 71.57 (run void, pending) |
+| pm_5m (deg) | >= 45 | 89.64 | 89.93 | no operating point (pending) |
+| undershoot (mV) | <= 100 | 84.6 | 71.3 | 107.3 (pending) |
+| cal_error_corners (mV) | <= 8 | 0.87 | 0.76 | 0.99 |
+| cal_error, 30 samples, worst / mean (mV) | <= 8 (stretch 4) | 1.80 / 0.62 (28 ran) | 1.36 / 0.46 (20 ran) | 2.12 / 0.64 |
+| cal_error_before, 30 samples, worst (mV) | printed | 8.69 | 8.45 | 8.74 |
+| startup (us) | <= 30 | 21.67 | 23.90 | 21.14 |
+| function_tt / function (mV) | <= 12 / 24 | 0.89 | 0.80 | 0.99 |
+| iq (uA) | <= 150 at tt | 105.8 | | |
+| bias_start (us) | <= 5 | 0.19 | 0.23 | 0.47 |
 
-Known issues: the undershoot at ff_3v6_105C, the stretch rejection of
-40 dB at ff_3v6_105C, the mismatch run of the reworked cal bench, and the
-items not yet built (model, logic bench, flow, layout, planted faults,
-gate-stress script, LSB sweep, power-up runs) are listed in
-`signoff/pending`.
+The project's own rows are listed below, from the same run.
+
+| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C |
+|---|---|---|---|---|
+| ready_vout (mV) | <= 12 | 0.84 | 0.73 | 0.94 |
+| ready_time (us) | <= 30 | 27.5 | 28.5 | 27.5 |
+| undershoot_hot_low_vin, 2.7 V and 105 C (mV) | <= 100 | | 111.6 (pending) | 110.9 (pending) |
+| overload_peak at 50 uA / 1 mA / 5 mA (V) | <= 1.32 | 1.71 / 1.72 / 1.72 | 1.65 / 1.65 / 1.60 | 1.75 / 1.76 / 1.77 (all pending) |
+| trim_lsb at -40 / 27 / 105 C (mV) | <= 0.9 | 0.79 / 0.82 / 0.81 | 0.82 / 1.06 / 0.82 | 0.79 / 0.82 / 0.82 |
+| trim_range_low / high, worst (mV) | >= 11 | | | 12.59 / 11.80 |
+| cal_error_other_temp, 30 samples, worst (mV) | <= 8 | 2.13 | 2.08 | 1.55 |
+| cal_code_error (codes) | <= 1 | 1 | 0 | 1 |
+| cal_op_newton (points) | 0 | 0 | 0 | 0 |
+| psr_1meg_mismatch, 30 samples, worst (dB) | >= 30 | 40.22 (29 ran, pending) | | |
+| gate_stress_hv at 3.6 V (V) | <= 3.3 | 3.21 | | 3.40 (pending) |
+| gate_stress_vaon_off at 3.6 V (V) | <= 3.3 | 3.21 | | 3.38 (pending) |
+| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 |
+
+The model, logic-bench and flow rows are not built. Known issues, each
+in `signoff/pending`: the operating point of the whole core is fragile
+at -40 C and at 2.7 V (the bias block's triode gate stack lacks headroom
+there), which voids the loop bench at ff_3v6_105C at 5 mA, 12 of 90 cal
+mismatch runs and one psr mismatch sample, and blocks the larger Ib
+that would meet the undershoot hot; VOUT overshoots after an overload
+is released; the trim step read at ss_2v7_m40C and 27 C comes from a
+fallback point; two EA switches hold more than 3.3 V gate to source at
+ff_3v6_105C with EN low or VAON absent. No block is drawn yet, and the
+crossings of `make crossings` have not been run on these circuits.
 
 ## 4. Tools and set-up
 
