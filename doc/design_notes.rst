@@ -223,9 +223,11 @@ Fix
    The cal bench counts the points that needed gmin or source stepping
    (own row ``cal_op_newton``) and fails a run on the transient fallback
    or a point that did not converge. The same change left psr at
-   ss_2v7_m40C and loop at ff_3v6_105C reaching their operating point
-   only through the transient fallback, where the pseudo-resistor had
-   needed gmin stepping alone. Nodes held only by leakage are not all
+   ss_2v7_m40C reaching its operating point only through the transient
+   fallback, and the loop bench at ff_3v6_105C without any operating
+   point at 5 mA (make test at commit 6fe965b), where the
+   pseudo-resistor had needed gmin stepping alone. It was kept because
+   the cal bench's rows can be read only with it. Nodes held only by leakage are not all
    found, and this stays open.
 
 4. Load step
@@ -417,4 +419,9 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    small" on vref during the VIN ramp (gate_stress, tt_3v3_27C at 3.6 V).
    10 fF from every node to ground, the system bench's wiring estimate,
    let it run.
+9.4 EA switches above 3.3 V hot
+   After the change of 9.1, the scan found 3.40 V gate to source on the
+   EA's EQ switch PMOS with EN low and 3.38 V on its isolation PMOS with
+   VAON absent (gate_stress, ff_3v6_105C, commit 6fe965b), against 2.86 V
+   before. Open and listed.
 
