@@ -32,6 +32,7 @@ test-own: build/sar_cal.spice
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_gate_stress.tcl
 	tclsh tests/test_cal.tcl
+	tclsh tests/test_power_up.tcl
 	$(MAKE) --no-print-directory test-netlist-pins
 	$(MAKE) --no-print-directory logic-sim
 

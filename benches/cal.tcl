@@ -151,45 +151,6 @@ proc cal::check_ops {log count} {
     return [llength $stepped]
 }
 
-# Every net inside instance of cell, by its hierarchical name
-proc cal::inner_nets {subckts cell instance} {
-    if {![dict exists $subckts $cell]} {
-        error "no subcircuit $cell"
-    }
-    set ports [dict get $subckts $cell ports]
-    set nets {}
-    foreach device [dict get $subckts $cell elements] {
-        lassign $device name connected model
-        foreach net $connected {
-            if {$net ni $ports && $net ne "0"} {
-                lappend nets $instance.$net
-            }
-        }
-        if {[dict exists $subckts $model]} {
-            lappend nets {*}[inner_nets $subckts $model $instance.$name]
-        }
-    }
-    return [lsort -unique $nets]
-}
-
-# Nets of one instance line of the bench, less ground
-proc cal::instance_nets {text instance} {
-    foreach line [netlist::lines $text] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq $instance} {
-            # ngspice reads eq, ne, gt, lt, ge and le in v() as operators.
-            set nets {}
-            foreach net [lrange $words 1 end-1] {
-                if {$net ni {0 eq ne gt lt ge le}} {
-                    lappend nets $net
-                }
-            }
-            return [lsort -unique $nets]
-        }
-    }
-    error "the bench has no instance $instance"
-}
-
 # Trim source levels for a code, bit 4 first
 proc cal::trim_levels {code logic_hi} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
@@ -288,7 +249,7 @@ proc cal::run {root} {
     set subckts [netlist::parse "[read_text $::env(SIGNOFF_NETLIST)]\n$core"]
     # The trim nets follow the code under test, so they get no guess.
     set nets {}
-    foreach net [lsort -unique [concat [instance_nets $circuit xcore] [inner_nets $subckts ldo_core xcore]]] {
+    foreach net [lsort -unique [concat [netlist::instance_nets $circuit xcore] [netlist::inner_nets $subckts ldo_core xcore]]] {
         if {![string match trim* $net] && ![string match xcore.xdac.* $net]} {
             lappend nets $net
         }

@@ -19,7 +19,7 @@ vpgv pgate pg   dc 0 ac 0
 ipgi 0     pgate dc 0 ac 0
 vfbv vfbe  vfb  dc 0 ac 0
 ifbi 0     vfbe dc 0 ac 0
-iload vout 0 50u
+iload vout 0 50u                ; from_power_up.tcl runs 50u and 5m
 
 .option method=gear reltol=1e-4
 
@@ -30,64 +30,61 @@ iload vout 0 50u
 set num_threads=1
 save vin pg pgate vfb vfbe vout xcore.eo_s vpgv#branch vfbv#branch
 
-foreach load 50u 5m
-  alter iload dc = $load
-  op
-  let head_eos  = v(vin) - v(xcore.eo_s)
-  let margin_pc = abs(@n.xcore.xea.xmp6.nsg13_hv_pmos[vds]) - @n.xcore.xea.xmp6.nsg13_hv_pmos[vdss]
-  let margin_nc = abs(@n.xcore.xea.xmca.nsg13_hv_nmos[vds]) - @n.xcore.xea.xmca.nsg13_hv_nmos[vdss]
-  let margin_mc = @n.xcore.xsum.xmc0.nsg13_hv_nmos[vds] - @n.xcore.xsum.xmc0.nsg13_hv_nmos[vdss]
-  let gm_rep = @n.xcore.xsum.xmr.nsg13_hv_pmos[gm]
-  let c_pg = 10*@n.xcore.xpass.xm0.nsg13_hv_pmos[cgg] + @n.xcore.xsum.xmr.nsg13_hv_pmos[cgg] + 5*@n.xcore.xsum.xmk0.nsg13_hv_nmos[cjd] + 2*@n.xcore.xsum.xmib0.nsg13_hv_pmos[cjd] + 150e-15
-  let pg_pole = gm_rep/(2*pi*c_pg)
-  echo "pg_pole_{$load}_hz = $&pg_pole"
-  echo "vin_minus_eos_{$load} = $&head_eos"
-  echo "ea_pmos_cascode_vds_margin_{$load} = $&margin_pc"
-  echo "ea_nmos_cascode_vds_margin_{$load} = $&margin_nc"
-  echo "mc_vds_margin_{$load} = $&margin_mc"
+op
+let head_eos  = v(vin) - v(xcore.eo_s)
+let margin_pc = abs(@n.xcore.xea.xmp6.nsg13_hv_pmos[vds]) - @n.xcore.xea.xmp6.nsg13_hv_pmos[vdss]
+let margin_nc = abs(@n.xcore.xea.xmca.nsg13_hv_nmos[vds]) - @n.xcore.xea.xmca.nsg13_hv_nmos[vdss]
+let margin_mc = @n.xcore.xsum.xmc0.nsg13_hv_nmos[vds] - @n.xcore.xsum.xmc0.nsg13_hv_nmos[vdss]
+let gm_rep = @n.xcore.xsum.xmr.nsg13_hv_pmos[gm]
+let c_pg = 10*@n.xcore.xpass.xm0.nsg13_hv_pmos[cgg] + @n.xcore.xsum.xmr.nsg13_hv_pmos[cgg] + 5*@n.xcore.xsum.xmk0.nsg13_hv_nmos[cjd] + 2*@n.xcore.xsum.xmib0.nsg13_hv_pmos[cjd] + 150e-15
+let pg_pole = gm_rep/(2*pi*c_pg)
+echo "pg_pole_{$load}_hz = $&pg_pole"
+echo "vin_minus_eos_{$load} = $&head_eos"
+echo "ea_pmos_cascode_vds_margin_{$load} = $&margin_pc"
+echo "ea_nmos_cascode_vds_margin_{$load} = $&margin_nc"
+echo "mc_vds_margin_{$load} = $&margin_mc"
 
-  * PG probe
-  alter vpgv acmag=1
-  alter ipgi acmag=0
-  ac dec 40 10 1g
-  let tv = -v(pg)/v(pgate)
-  set pvolt = $curplot
-  alter vpgv acmag=0
-  alter ipgi acmag=1
-  ac dec 40 10 1g
-  let ix = vpgv#branch
-  let ti = ix/(1 - ix)
-  let tvp = {$pvolt}.tv
-  let t = (tvp*ti - 1)/(tvp + ti + 2)
-  let tmag = mag(t)
-  let tph = 180/pi*cph(t)
-  meas ac ugf_fast when tmag=1 fall=last
-  meas ac ph_fast find tph at=ugf_fast
-  let pm = 180 + ph_fast
-  echo "pm_{$load}_deg = $&pm"
-  echo "ugf_fast_{$load}_hz = $&ugf_fast"
-  alter ipgi acmag=0
+* PG probe
+alter vpgv acmag=1
+alter ipgi acmag=0
+ac dec 40 10 1g
+let tv = -v(pg)/v(pgate)
+set pvolt = $curplot
+alter vpgv acmag=0
+alter ipgi acmag=1
+ac dec 40 10 1g
+let ix = vpgv#branch
+let ti = ix/(1 - ix)
+let tvp = {$pvolt}.tv
+let t = (tvp*ti - 1)/(tvp + ti + 2)
+let tmag = mag(t)
+let tph = 180/pi*cph(t)
+meas ac ugf_fast when tmag=1 fall=last
+meas ac ph_fast find tph at=ugf_fast
+let pm = 180 + ph_fast
+echo "pm_{$load}_deg = $&pm"
+echo "ugf_fast_{$load}_hz = $&ugf_fast"
+alter ipgi acmag=0
 
-  * VFB probe
-  alter vfbv acmag=1
-  alter ifbi acmag=0
-  ac dec 40 10 1g
-  let tv = -v(vfb)/v(vfbe)
-  set pvolt = $curplot
-  alter vfbv acmag=0
-  alter ifbi acmag=1
-  ac dec 40 10 1g
-  let ix = vfbv#branch
-  let ti = ix/(1 - ix)
-  let tvp = {$pvolt}.tv
-  let t = (tvp*ti - 1)/(tvp + ti + 2)
-  let tmag = mag(t)
-  meas ac ugf_slow when tmag=1 fall=1
-  let dc_gain_db = db(tmag[0])
-  alter ifbi acmag=0
+* VFB probe
+alter vfbv acmag=1
+alter ifbi acmag=0
+ac dec 40 10 1g
+let tv = -v(vfb)/v(vfbe)
+set pvolt = $curplot
+alter vfbv acmag=0
+alter ifbi acmag=1
+ac dec 40 10 1g
+let ix = vfbv#branch
+let ti = ix/(1 - ix)
+let tvp = {$pvolt}.tv
+let t = (tvp*ti - 1)/(tvp + ti + 2)
+let tmag = mag(t)
+meas ac ugf_slow when tmag=1 fall=1
+let dc_gain_db = db(tmag[0])
+alter ifbi acmag=0
 
-  echo "ugf_slow_{$load}_hz = $&ugf_slow"
-  echo "slow_loop_gain_10hz_{$load}_db = $&dc_gain_db"
-end
+echo "ugf_slow_{$load}_hz = $&ugf_slow"
+echo "slow_loop_gain_10hz_{$load}_db = $&dc_gain_db"
 .endc
 .end

@@ -116,11 +116,11 @@ xr p q 0 rppd w=1u l=2u
 .ends inner
 }
 set cells [netlist::parse $netlist]
-check nets_inner      {[cal::inner_nets $cells top xcore] eq {xcore.n1 xcore.n2 xcore.x1.q}}
-must_fail nets_absent {cal::inner_nets $cells other xcore}
+check nets_inner      {[netlist::inner_nets $cells top xcore] eq {xcore.n1 xcore.n2 xcore.x1.q}}
+must_fail nets_absent {netlist::inner_nets $cells other xcore}
 must_fail nets_bare   {netlist::parse ".subckt top a\nxbad inner\n.ends"}
 
-check bench_nets      {[cal::instance_nets "xcore vin 0 eq vout\n+ pg top" xcore] eq {pg vin vout}}
-must_fail bench_none  {cal::instance_nets "xother a b top" xcore}
+check bench_nets      {[netlist::instance_nets "xcore vin 0 eq vout\n+ pg top" xcore] eq {pg vin vout}}
+must_fail bench_none  {netlist::instance_nets "xother a b top" xcore}
 
 summary

@@ -76,6 +76,45 @@ proc netlist::parse {text} {
     return $subckts
 }
 
+# Every net inside instance of cell, by its hierarchical name
+proc netlist::inner_nets {subckts cell instance} {
+    if {![dict exists $subckts $cell]} {
+        error "no subcircuit $cell"
+    }
+    set ports [dict get $subckts $cell ports]
+    set nets {}
+    foreach device [dict get $subckts $cell elements] {
+        lassign $device name connected model
+        foreach net $connected {
+            if {$net ni $ports && $net ne "0"} {
+                lappend nets $instance.$net
+            }
+        }
+        if {[dict exists $subckts $model]} {
+            lappend nets {*}[inner_nets $subckts $model $instance.$name]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Nets of one instance line of the bench, less ground
+proc netlist::instance_nets {text instance} {
+    foreach line [netlist::lines $text] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq $instance} {
+            # ngspice reads eq, ne, gt, lt, ge and le in v() as operators.
+            set nets {}
+            foreach net [lrange $words 1 end-1] {
+                if {$net ni {0 eq ne gt lt ge le}} {
+                    lappend nets $net
+                }
+            }
+            return [lsort -unique $nets]
+        }
+    }
+    error "the bench has no instance $instance"
+}
+
 # Flattened MOS devices of one instance of cell, as a list of
 # {path model drain gate source body}. Nodes inside carry the path as
 # ngspice names them (xcore.xbias.nb); ports take the caller's nodes.

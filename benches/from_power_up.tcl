@@ -1,0 +1,250 @@
+#------------------------------------------------------------------------------
+# from_power_up.tcl  small-signal deck started from a powered-up core
+#------------------------------------------------------------------------------
+# Usage: tclsh benches/from_power_up.tcl DECK LOAD ...
+#
+# The core's operating point at the cold, low-VIN corner found no solution by
+# Newton iteration from ngspice's own guess. So for each load the deck's
+# circuit is first powered up from zero in a transient, and the last point
+# of every net becomes a nodeset of the deck's own run. The power-up lasts
+# 40 us, so the soft-start node has reached its clamp. The deck must hold
+# ".param power_up=0" (regulating.inc), one "iload vout 0 ..." line, and a
+# control section that reads the load from the variable "load".
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib netlist.tcl]
+source [file join $here lib figures.tcl]
+
+namespace eval power_up {
+    variable settle_us  40
+    variable load_on_us 20
+
+    # ngspice's messages for an operating point that Newton iteration alone
+    # did not solve
+    variable fallback {(?i)transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+    variable stepping {(?i)starting (dynamic gmin|true gmin|source) stepping}
+}
+
+#------------------------------------------------------------------------------
+# Deck text
+#------------------------------------------------------------------------------
+# {circuit control}: the text ahead of the first control section, and every
+# control section after it
+proc power_up::split_deck {text} {
+    regsub {(?n)^\.end\s*$} $text {} text
+    if {![regexp {(?s)^(.*?)\n(\.control\n.*\.endc)\s*$} $text -> circuit control]} {
+        error "the deck has no control section at its end"
+    }
+    return [list $circuit $control]
+}
+
+# The circuit with exactly one line changed
+proc power_up::replace_line {circuit pattern line what} {
+    set count [regsub -all -line $pattern $circuit $line result]
+    if {$count != 1} {
+        error "the deck has $count $what lines, not one"
+    }
+    return $result
+}
+
+proc power_up::load_value {load} {
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)(m|u)?$} $load -> number unit]} {
+        error "not a load current: $load"
+    }
+    return $load
+}
+
+# Powered up, with the load switched on once VOUT is up
+proc power_up::settle_circuit {circuit load} {
+    variable load_on_us
+    load_value $load
+    set circuit [replace_line $circuit {^\.param\s+power_up\s*=\s*0\s*$} \
+        {.param power_up=1} "power_up parameter"]
+    set ramp "pwl(0 0 ${load_on_us}u 0 [expr {$load_on_us + 1}]u $load)"
+    return [replace_line $circuit {^iload\s+vout\s+0\s.*$} \
+        "iload vout 0 $ramp" "load"]
+}
+
+proc power_up::run_circuit {circuit load} {
+    load_value $load
+    return [replace_line $circuit {^iload\s+vout\s+0\s.*$} \
+        "iload vout 0 dc $load" "load"]
+}
+
+#------------------------------------------------------------------------------
+# Logs
+#------------------------------------------------------------------------------
+# "guess NET = value" for every net, once each
+proc power_up::guesses {log nets} {
+    set guess [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^guess (\S+) = (\S+)$} $line -> net value]} continue
+        if {[dict exists $guess $net]} {
+            error "guess of $net printed twice"
+        }
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            error "guess of $net is not a finite number: $value"
+        }
+        dict set guess $net $value
+    }
+    foreach net $nets {
+        if {![dict exists $guess $net]} {
+            error "no guess printed for $net"
+        }
+    }
+    return $guess
+}
+
+# A fallback fails the run; gmin and source stepping are counted.
+proc power_up::steppings {log} {
+    variable fallback
+    variable stepping
+    if {[regexp -line $fallback $log line]} {
+        error "an operating point did not converge by Newton iteration: $line"
+    }
+    return [regexp -all -line $stepping $log]
+}
+
+# Nets that benches/include/nodeset.inc already guesses
+proc power_up::preset_nets {root} {
+    set handle [open [file join $root benches include nodeset.inc]]
+    set text [read $handle]
+    close $handle
+    set nets [regexp -all -inline {v\(([^)]+)\)} $text]
+    set result {}
+    foreach {match net} $nets {
+        lappend result [string tolower $net]
+    }
+    if {![llength $result]} {
+        error "nodeset.inc guesses no net"
+    }
+    return $result
+}
+
+proc power_up::ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on $deck: $message"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|.*[Ff]atal).*$} $text line]} {
+        error "ngspice reported on $deck: $line"
+    }
+    return $text
+}
+
+#------------------------------------------------------------------------------
+# Bench
+#------------------------------------------------------------------------------
+proc power_up::run {root deck_path loads} {
+    variable settle_us
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "environment variable $name is not set"
+        }
+    }
+    if {![llength $loads]} {
+        error "no load given"
+    }
+    # The decks and their includes name the project's folder as $ROOT.
+    set ::env(ROOT) $root
+    set handle [open [file join $root $deck_path]]
+    set text [read $handle]
+    close $handle
+    lassign [split_deck $text] circuit control
+
+    set handle [open [file join $root analog ldo_core.sp]]
+    set core [read $handle]
+    close $handle
+    set handle [open $::env(SIGNOFF_NETLIST)]
+    set cells [read $handle]
+    close $handle
+    set subckts [netlist::parse "$cells\n$core"]
+    set nets [lsort -unique [concat [netlist::instance_nets $circuit xcore] \
+        [netlist::inner_nets $subckts ldo_core xcore]]]
+    set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
+
+    # The kit's compact models are OSDI; ngspice loads them from .spiceinit.
+    set init [open [file join $::env(SIGNOFF_DIR) .spiceinit] w]
+    puts $init "set num_threads=1"
+    puts $init "set ng_nomodcheck"
+    foreach model [lsort [glob -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]] {
+        puts $init "osdi $model"
+    }
+    close $init
+    cd $::env(SIGNOFF_DIR)
+
+    set steps 0
+    set output {}
+    foreach load $loads {
+        # power-up
+        set name settle_$load
+        set handle [open $name.sp w]
+        puts $handle "$name power-up to the state of the small-signal run"
+        puts $handle $includes
+        puts $handle [settle_circuit $circuit $load]
+        puts $handle ".control"
+        foreach net $nets {
+            puts $handle "save $net"
+        }
+        puts $handle "tran 10n ${settle_us}u uic"
+        foreach net $nets {
+            puts $handle "let guess = v($net)\[length(time) - 1\]"
+            puts $handle "echo \"guess $net = \$&guess\""
+        }
+        puts $handle ".endc"
+        puts $handle ".end"
+        close $handle
+        set guess [guesses [ngspice $name.sp] $nets]
+
+        # The idle comparator's nodes keep their charge through the power-up
+        # but sit at VSS in the operating point; nodeset.inc guesses them.
+        foreach net [preset_nets $root] {
+            dict unset guess $net
+        }
+
+        # small-signal run
+        set name run_$load
+        set handle [open $name.sp w]
+        puts $handle "$name [file tail $deck_path] at $load"
+        puts $handle $includes
+        puts $handle [run_circuit $circuit $load]
+        dict for {net value} $guess {
+            puts $handle ".nodeset v($net)=$value"
+        }
+        puts $handle ".control"
+        puts $handle "set load = \"$load\""
+        puts $handle ".endc"
+        puts $handle $control
+        puts $handle ".end"
+        close $handle
+        set log [ngspice $name.sp]
+        incr steps [steppings $log]
+        append output $log \n
+    }
+
+    # The deck's figures, each checked to be a number
+    set result [figures::parse $output]
+    if {![dict size $result]} {
+        error "the deck printed no figure"
+    }
+    dict set result op_steppings $steps
+    return $result
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "from_power_up.tcl"} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh benches/from_power_up.tcl DECK LOAD ..."
+        exit 1
+    }
+    if {[catch {power_up::run [pwd] [lindex $argv 0] [lrange $argv 1 end]} result]} {
+        puts stderr "from_power_up: $result"
+        exit 1
+    }
+    dict for {name values} $result {
+        foreach value $values {
+            puts "$name = $value"
+        }
+    }
+}

@@ -1,0 +1,67 @@
+#------------------------------------------------------------------------------
+# test_power_up.tcl  tests of the powered-up start of the small-signal benches
+#------------------------------------------------------------------------------
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches from_power_up.tcl]
+source [file join $root tests lib check.tcl]
+
+set deck [join {
+    "* title"
+    ".param power_up=0"
+    "xcore vin vout 0 ldo_core"
+    "iload vout 0 5m"
+    ".control"
+    "op"
+    ".endc"
+    ".end"} \n]
+
+#------------------------------------------------------------------------------
+# Deck text
+#------------------------------------------------------------------------------
+lassign [power_up::split_deck $deck] circuit control
+check split_circuit   {[string match "*iload vout 0 5m" $circuit]}
+check split_control   {$control eq ".control\nop\n.endc"}
+must_fail split_none  {power_up::split_deck "* title\niload vout 0 5m\n.end"}
+
+set settle [power_up::settle_circuit $circuit 50u]
+check settle_power    {[regexp -line {^\.param power_up=1$} $settle]}
+check settle_no_zero  {![regexp {power_up=0} $settle]}
+check settle_ramp     {[regexp -line {^iload vout 0 pwl\(0 0 20u 0 21u 50u\)$} $settle]}
+check run_load        {[regexp -line {^iload vout 0 dc 5m$} [power_up::run_circuit $circuit 5m]]}
+check run_keeps_param {[regexp -line {^\.param power_up=0$} [power_up::run_circuit $circuit 5m]]}
+
+must_fail load_twice  {power_up::run_circuit "$circuit\niload vout 0 1m" 5m}
+must_fail load_none   {power_up::run_circuit ".param power_up=0" 5m}
+must_fail param_none  {power_up::settle_circuit "iload vout 0 5m" 5m}
+must_fail load_volts  {power_up::run_circuit $circuit 5V}
+must_fail load_empty  {power_up::run_circuit $circuit {}}
+
+#------------------------------------------------------------------------------
+# Guesses
+#------------------------------------------------------------------------------
+set log "guess vout = 1.2\nguess xcore.pg = 2.5e+00\nchatter = words"
+set guess [power_up::guesses $log {vout xcore.pg}]
+check guess_vout      {[dict get $guess vout] == 1.2}
+check guess_pg        {[dict get $guess xcore.pg] == 2.5}
+must_fail guess_miss  {power_up::guesses $log {vout xcore.pg xcore.eo}}
+must_fail guess_twice {power_up::guesses "$log\nguess vout = 1.1" {vout}}
+must_fail guess_nan   {power_up::guesses "guess vout = nan" {vout}}
+must_fail guess_text  {power_up::guesses "guess vout = high" {vout}}
+
+set presets [power_up::preset_nets $root]
+check preset_cmp      {"xcore.xcmp.vdd" in $presets}
+check preset_only_cmp {[llength [lsearch -all -not -glob $presets xcore.xcmp.*]] == 0}
+
+#------------------------------------------------------------------------------
+# Operating points
+#------------------------------------------------------------------------------
+set clean "Note: No compatibility mode selected!\npsr_1meg_db = 41.2"
+set one   "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed"
+set two   "$one\nNote: Starting source stepping\nNote: source stepping completed"
+check steps_none      {[power_up::steppings $clean] == 0}
+check steps_one       {[power_up::steppings "$clean\n$one"] == 1}
+check steps_two       {[power_up::steppings $two] == 2}
+must_fail steps_tran  {power_up::steppings "$one\nNote: Transient op started"}
+must_fail steps_limit {power_up::steppings "Warning: iteration limit reached"}
+
+summary
