@@ -6,8 +6,7 @@
 # The core's operating point at the cold, low-VIN corner found no solution by
 # Newton iteration from ngspice's own guess. So for each load the deck's
 # circuit is first powered up from zero in a transient, and the last point
-# of every net becomes a nodeset of the deck's own run. The power-up lasts
-# 40 us, so the soft-start node has reached its clamp. The deck must hold
+# of every net becomes a nodeset of the deck's own run. The deck must hold
 # ".param power_up=0" (regulating.inc), one "iload vout 0 ..." line, and a
 # control section that reads the load from the variable "load".
 set here [file dirname [file normalize [info script]]]
@@ -17,6 +16,12 @@ source [file join $here lib figures.tcl]
 namespace eval power_up {
     variable settle_us  40
     variable load_on_us 20
+
+    # The soft-start node is still on its ramp when the power-up ends, and
+    # at 2.7 V it ends on the bias output's compliance. A guess from the
+    # ramp sent Newton iteration at that corner to gmin stepping, so it
+    # gets none and is found from the rest.
+    variable unguessed  {xcore.ss}
 
     # ngspice's messages for an operating point that Newton iteration alone
     # did not solve
@@ -73,25 +78,35 @@ proc power_up::run_circuit {circuit load} {
 #------------------------------------------------------------------------------
 # Logs
 #------------------------------------------------------------------------------
-# "guess NET = value" for every net, once each
-proc power_up::guesses {log nets} {
-    set guess [dict create]
+# "PREFIX NET = value" for every net, once each
+proc power_up::values {log prefix nets} {
+    set result [dict create]
     foreach line [split $log \n] {
-        if {![regexp {^guess (\S+) = (\S+)$} $line -> net value]} continue
-        if {[dict exists $guess $net]} {
-            error "guess of $net printed twice"
+        if {![regexp "^$prefix (\\S+) = (\\S+)\$" $line -> net value]} continue
+        if {[dict exists $result $net]} {
+            error "$prefix of $net printed twice"
         }
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-            error "guess of $net is not a finite number: $value"
+            error "$prefix of $net is not a finite number: $value"
         }
-        dict set guess $net $value
+        dict set result $net $value
     }
     foreach net $nets {
-        if {![dict exists $guess $net]} {
-            error "no guess printed for $net"
+        if {![dict exists $result $net]} {
+            error "no $prefix printed for $net"
         }
     }
-    return $guess
+    return $result
+}
+
+# Last values of the nets, less those left to Newton iteration
+proc power_up::guesses {log nets} {
+    variable unguessed
+    set result [values $log guess $nets]
+    foreach net $unguessed {
+        dict unset result $net
+    }
+    return $result
 }
 
 # A fallback fails the run; gmin and source stepping are counted.
@@ -190,8 +205,8 @@ proc power_up::run {root deck_path loads} {
         }
         puts $handle "tran 10n ${settle_us}u uic"
         foreach net $nets {
-            puts $handle "let guess = v($net)\[length(time) - 1\]"
-            puts $handle "echo \"guess $net = \$&guess\""
+            puts $handle "let last = v($net)\[length(time) - 1\]"
+            puts $handle "echo \"guess $net = \$&last\""
         }
         puts $handle ".endc"
         puts $handle ".end"

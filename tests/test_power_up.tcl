@@ -39,10 +39,12 @@ must_fail load_empty  {power_up::run_circuit $circuit {}}
 #------------------------------------------------------------------------------
 # Guesses
 #------------------------------------------------------------------------------
-set log "guess vout = 1.2\nguess xcore.pg = 2.5e+00\nchatter = words"
-set guess [power_up::guesses $log {vout xcore.pg}]
+set log "guess vout = 1.2\nguess xcore.pg = 2.5e+00\nguess xcore.ss = 1.6\nchatter = words"
+set guess [power_up::guesses $log {vout xcore.pg xcore.ss}]
 check guess_vout      {[dict get $guess vout] == 1.2}
 check guess_pg        {[dict get $guess xcore.pg] == 2.5}
+check guess_ss_none   {![dict exists $guess xcore.ss]}
+check guess_count     {[dict size $guess] == 2}
 must_fail guess_miss  {power_up::guesses $log {vout xcore.pg xcore.eo}}
 must_fail guess_twice {power_up::guesses "$log\nguess vout = 1.1" {vout}}
 must_fail guess_nan   {power_up::guesses "guess vout = nan" {vout}}
