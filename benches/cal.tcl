@@ -272,29 +272,43 @@ proc cal::run {root} {
     #--------------------------------------------------------------------------
     # Search in transient
     #--------------------------------------------------------------------------
-    set deck [open cal_search_run.sp w]
-    puts $deck "cal_search_run offset search at $::env(SIGNOFF_CORNER)"
-    puts $deck [join $includes \n]
-    puts $deck ".include [file join $root benches include nodeset.inc]"
-    puts $deck ".control"
-    puts $deck "set tend    = ${tend_us}u"
-    puts $deck "set readout = $nominal"
-    foreach net $nets {
-        puts $deck "save $net"
-    }
-    puts $deck ".endc"
-    puts $deck $search
+    # With some mismatch draws the step collapsed where the trim DAC's pnp
+    # turned on ("timestep too small"). Such a search is repeated once with
+    # the step held at 2 ns instead of 5 ns, and counted.
+    set retries 0
+    foreach max_step {5n 2n} {
+        set deck [open cal_search_run.sp w]
+        puts $deck "cal_search_run offset search at $::env(SIGNOFF_CORNER)"
+        puts $deck [join $includes \n]
+        puts $deck ".include [file join $root benches include nodeset.inc]"
+        puts $deck ".control"
+        puts $deck "set tend     = ${tend_us}u"
+        puts $deck "set max_step = $max_step"
+        puts $deck "set readout  = $nominal"
+        foreach net $nets {
+            puts $deck "save $net"
+        }
+        puts $deck ".endc"
+        puts $deck $search
 
-    # last state of the transient, the first guess of every operating point
-    puts $deck ".control"
-    foreach net $nets {
-        puts $deck "let guess = v($net)\[length(time) - 1\]"
-        puts $deck "echo \"guess $net = \$&guess\""
+        # last state of the transient, the first guess of every operating point
+        puts $deck ".control"
+        foreach net $nets {
+            puts $deck "let guess = v($net)\[length(time) - 1\]"
+            puts $deck "echo \"guess $net = \$&guess\""
+        }
+        puts $deck ".endc"
+        puts $deck ".end"
+        close $deck
+        set failed [catch {ngspice cal_search_run.sp} log]
+        set collapsed [regexp {(?i)timestep too small} [read_text cal_search_run.log]]
+        if {!$collapsed || $max_step eq "2n"} break
+        file rename -force cal_search_run.log cal_search_run.first.log
+        incr retries
     }
-    puts $deck ".endc"
-    puts $deck ".end"
-    close $deck
-    set log [ngspice cal_search_run.sp]
+    if {$failed} {
+        error $log
+    }
 
     set found [printed $log figure]
     check_stops [figures::series $found stop_us [llength $cal::stops]] \
@@ -381,6 +395,7 @@ proc cal::run {root} {
     dict set result error_before_mv     [error_mv [dict get $table 16]]
     dict set result error_other_temp_mv [worst $other_errors]
     dict set result ops_by_stepping     $stepped
+    dict set result search_retries      $retries
     if {$nominal} {
         dict set result error_after_tran_mv [error_mv [figures::single $found vout_tran_v]]
         set best [best_code $table]

@@ -1,8 +1,8 @@
 *------------------------------------------------------------------------------
 * cal_search.sp  offset search, then operating points with the code held
 *------------------------------------------------------------------------------
-* cal.tcl sets the control variables tend and readout, and the saved nodes,
-* in a control block ahead of this one.
+* cal.tcl sets the control variables tend, max_step and readout, and the
+* saved nodes, in a control block ahead of this one.
 *
 * VIN and VAON ramp up from zero in 2 us (the transient starts without an
 * operating point) and EN rises at 3.2 us. Timing then follows the logic
@@ -94,7 +94,7 @@ stop when time=12499n
 stop when time=12999n
 stop when time=13999n
 stop when time=14499n
-tran 5n $tend uic
+tran 5n $tend 0 $max_step uic
 
 * search
 let vhi  = v(vaon)[length(time) - 1]

@@ -135,6 +135,14 @@ proc power_up::preset_nets {root} {
     return $result
 }
 
+# True when the log of a failed transient ends on a collapsed step
+proc power_up::step_collapsed {log} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [regexp {(?i)timestep too small} $text]
+}
+
 proc power_up::ngspice {deck} {
     set log [file rootname $deck].log
     if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
@@ -190,28 +198,44 @@ proc power_up::run {root deck_path loads} {
     close $init
     cd $::env(SIGNOFF_DIR)
 
-    set steps 0
-    set output {}
+    set steps   0
+    set retries 0
+    set output  {}
     foreach load $loads {
         # power-up
+        # With some mismatch draws the step collapsed where the trim DAC's
+        # pnp turned on ("timestep too small"). Such a run is repeated once
+        # with the step held at 2 ns, which doubles its time, and counted.
         set name settle_$load
-        set handle [open $name.sp w]
-        puts $handle "$name power-up to the state of the small-signal run"
-        puts $handle $includes
-        puts $handle [settle_circuit $circuit $load]
-        puts $handle ".control"
-        foreach net $nets {
-            puts $handle "save $net"
+        foreach max_step {{} 2n} {
+            set handle [open $name.sp w]
+            puts $handle "$name power-up to the state of the small-signal run"
+            puts $handle $includes
+            puts $handle [settle_circuit $circuit $load]
+            puts $handle ".control"
+            foreach net $nets {
+                puts $handle "save $net"
+            }
+            if {$max_step eq {}} {
+                puts $handle "tran 10n ${settle_us}u uic"
+            } else {
+                puts $handle "tran 10n ${settle_us}u 0 $max_step uic"
+            }
+            foreach net $nets {
+                puts $handle "let last = v($net)\[length(time) - 1\]"
+                puts $handle "echo \"guess $net = \$&last\""
+            }
+            puts $handle ".endc"
+            puts $handle ".end"
+            close $handle
+            if {![catch {ngspice $name.sp} log]} break
+            if {$max_step ne {} || ![step_collapsed $name.log]} {
+                error $log
+            }
+            file rename -force $name.log $name.first.log
+            incr retries
         }
-        puts $handle "tran 10n ${settle_us}u uic"
-        foreach net $nets {
-            puts $handle "let last = v($net)\[length(time) - 1\]"
-            puts $handle "echo \"guess $net = \$&last\""
-        }
-        puts $handle ".endc"
-        puts $handle ".end"
-        close $handle
-        set guess [guesses [ngspice $name.sp] $nets]
+        set guess [guesses $log $nets]
 
         # The idle comparator's nodes keep their charge through the power-up
         # but sit at VSS in the operating point; nodeset.inc guesses them.
@@ -244,7 +268,8 @@ proc power_up::run {root deck_path loads} {
     if {![dict size $result]} {
         error "the deck printed no figure"
     }
-    dict set result op_steppings $steps
+    dict set result op_steppings    $steps
+    dict set result power_up_retries $retries
     return $result
 }
 

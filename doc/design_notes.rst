@@ -128,6 +128,33 @@ Fix
    12.8 MHz, so it was rejected. The benches that can start from a
    power-up now do (section 4.2).
 
+2.5 Small-signal benches without a clean operating point
+---------------------------------------------------------
+
+Symptom
+   psr at ss_2v7_m40C reached its operating point only through the
+   transient fallback, loop at ff_3v6_105C had none at 5 mA after every
+   fallback (pm rows void), and psr and loop needed gmin stepping at
+   every corner (make test at 6fe965b).
+Cause
+   The operating point of the whole core from ngspice's own first guess
+   (section 2.4, and the nodes held only by leakage).
+Fix
+   psr and loop run from a powered-up core (benches/from_power_up.tcl).
+   For each load a transient powers the deck's circuit up from zero
+   (regulating.inc with power_up = 1, load on at 20 us, 40 us long), and
+   the last value of every net becomes a nodeset of the small-signal run.
+   The idle comparator keeps the guesses of nodeset.inc, because its
+   nodes keep their charge through the power-up but sit at VSS at DC.
+   Two guesses had to go. With the soft-start node guessed at VIN the
+   fast corner needed gmin stepping, and guessed from its ramp the slow
+   corner at 5 mA did; with no guess it converged by Newton iteration at
+   all three corners and both loads. The own rows psr_op_newton and
+   loop_op_newton count the stepping notes. Run: signoff sim psr and loop
+   at the three corners after the change: 0 notes each, pm_50u 72.9,
+   76.5, 71.6 deg and pm_5m 89.6, 89.9, 89.5 deg (tt, ss, ff), psr_1meg
+   40.95, 45.93, 38.58 dB, unchanged where a value existed before.
+
 3. Calibration bench
 ====================
 

@@ -66,4 +66,19 @@ check steps_two       {[power_up::steppings $two] == 2}
 must_fail steps_tran  {power_up::steppings "$one\nNote: Transient op started"}
 must_fail steps_limit {power_up::steppings "Warning: iteration limit reached"}
 
+set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] power_up_test_[pid]]
+file mkdir $dir
+set collapsed [file join $dir collapsed.log]
+set other     [file join $dir other.log]
+set handle [open $collapsed w]
+puts $handle "doAnalyses: TRAN:  Timestep too small; time = 8.5e-07, timestep = 1.25e-20"
+close $handle
+set handle [open $other w]
+puts $handle "Error: unknown subckt: ldo_core"
+close $handle
+check collapsed_yes   {[power_up::step_collapsed $collapsed]}
+check collapsed_no    {![power_up::step_collapsed $other]}
+must_fail collapsed_missing {power_up::step_collapsed [file join $dir none.log]}
+file delete -force $dir
+
 summary
