@@ -155,6 +155,32 @@ Fix
    76.5, 71.6 deg and pm_5m 89.6, 89.9, 89.5 deg (tt, ss, ff), psr_1meg
    40.95, 45.93, 38.58 dB, unchanged where a value existed before.
 
+2.6 Step collapse at the pnp's turn-on
+--------------------------------------
+
+Symptom
+   Five of 30 mismatch samples of psr at tt_3v3_27C (5, 13, 14, 23, 28)
+   stopped in the power-up with "timestep too small", naming the trim
+   DAC's pnp or vref, at 0.79 to 0.86 us and once at 12.0 us (signoff
+   sim psr, 30 samples). The cal bench's searches of samples 14 and 23 at
+   tt_3v3_27C and 5 and 30 at ss_2v7_m40C stopped the same way (make
+   test at 6fe965b).
+Cause
+   The time step collapses while the pnp turns on during the supply
+   ramp, or at a control edge. The kit's pnp model has a base resistance
+   that falls with current from a knee at 1 fA (irb), which its
+   derivative follows badly near turn-on. A 1 ns step through 0.9 us
+   passed sample 5, so the circuit itself is not at fault.
+Fix
+   A 1 TOhm shunt from every node (rshunt) passed four of the five psr
+   samples but not sample 23. A maximum step of 2 ns passed all five psr
+   samples and the four cal searches, but it costs 57% more time in every
+   search (84 s against 53 s on a passing sample). The power-up
+   transients of psr, loop and cal are therefore repeated once with a
+   2 ns step when the step collapsed, and the benches print the count
+   (power_up_retries, search_retries). Run: cal.tcl on sample 14 at
+   tt_3v3_27C gave code 19 and 0.08 mV after one repeat.
+
 3. Calibration bench
 ====================
 

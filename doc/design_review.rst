@@ -162,14 +162,14 @@ of the changes (R17 to R21) are listed below.
      - The cal bench takes its held-code points from a full first guess
        (design note 3.3), the load_step and overload benches start from
        a power-up (design note 4.2), the FFA's gate has a resistor bias
-       (design note 3.5). The bias block alone has no operating point by
-       Newton iteration at 2.7 V and -40 C, because its triode gate stack
-       lacks headroom (design note 2.4); that and other nodes held only
-       by leakage are open.
-     - Own row ``cal_op_newton`` counts the cal bench's points that
-       needed gmin or source stepping: 0 at every corner. psr at
-       ss_2v7_m40C reaches its operating point only through the transient
-       fallback, and loop at ff_3v6_105C has none at 5 mA (listed).
+       (design note 3.5), and psr and loop take nodesets from a power-up
+       of their own circuit (design note 2.5). Transients whose step
+       collapsed at the pnp's turn-on are repeated once with a 2 ns step
+       (design note 2.6).
+     - Own rows ``cal_op_newton``, ``psr_op_newton`` and
+       ``loop_op_newton`` count the operating points that needed gmin or
+       source stepping: 0 at every corner (signoff sim psr and loop at
+       the three corners). A transient fallback fails the bench.
    * - R16
      - Supply rejection was never run over mismatch.
      - may lose psr_1meg margin
