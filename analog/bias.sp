@@ -6,15 +6,20 @@
 * ------------------------------------------------------------------
 * Enable complement
 * ------------------------------------------------------------------
-* Six equal diodes put vhi near 0.74 VIN at a few nA, so en_b stays
-* under 3.3 V at VIN 3.6 V with no PMOS gate tied to VSS.
-xdc6  vin       vin       vhi       vss       sg13_hv_nmos w=2u   l=1u   ng=1     ; nA at 3.6 V, pA cold
-xdc5  vhi       vhi       tap4      vss       sg13_hv_nmos w=2u   l=1u   ng=1
-xdc4  tap4      tap4      tap3      vss       sg13_hv_nmos w=2u   l=1u   ng=1
-xdc3  tap3      tap3      tap2      vss       sg13_hv_nmos w=2u   l=1u   ng=1
-xdc2  tap2      tap2      tap1      vss       sg13_hv_nmos w=2u   l=1u   ng=1
-xdc1  tap1      tap1      vss       vss       sg13_hv_nmos w=2u   l=1u   ng=1
-* holds vhi while en_b charges, the chain itself is only nA
+* vhi at 0.7 VIN keeps en_b under 3.3 V at VIN 3.6 V with no PMOS gate
+* tied to VSS. A resistor divider is used because a diode chain carries only
+* pA when cold, which leaves its nodes to leakage.
+xrh1  vin       vh1       vss                 rhigh        w=0.5u l=400u   ; 1.1 MOhm a segment, 0.3 uA at 3.3 V
+xrh2  vh1       vh2       vss                 rhigh        w=0.5u l=400u
+xrh3  vh2       vhi       vss                 rhigh        w=0.5u l=400u
+xrl1  vhi       vl1       vss                 rhigh        w=0.5u l=400u
+xrl2  vl1       vl2       vss                 rhigh        w=0.5u l=400u
+xrl3  vl2       vl3       vss                 rhigh        w=0.5u l=400u
+xrl4  vl3       vl4       vss                 rhigh        w=0.5u l=400u
+xrl5  vl4       vl5       vss                 rhigh        w=0.5u l=400u
+xrl6  vl5       vl6       vss                 rhigh        w=0.5u l=400u
+xrl7  vl6       vss       vss                 rhigh        w=0.5u l=400u
+* holds vhi while en_b charges
 xcvhi vhi       vss                           cap_cmim     w=12u  l=12u
 
 xmpeb en_b      en_h      vhi       vhi       sg13_hv_pmos w=1u   l=1u   ng=1
@@ -29,16 +34,19 @@ xmp2  pb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
 xmn1  nb        nb        src       vss       sg13_hv_nmos w=4u   l=2u   ng=1
 xmn2  pb        nb        res       vss       sg13_hv_nmos w=32u  l=2u   ng=8     ; K = 8
 xr1   res       rm        vss                 rppd         w=1u   l=128u          ; sets 2 uA a branch
-xmr   rm        vr        src       vss       sg13_hv_nmos w=0.5u l=2.5u ng=1     ; triode, cancels the PTAT slope
+xmr   rm        vr        src       vss       sg13_hv_nmos w=0.65u l=2.5u ng=1     ; triode, cancels the PTAT slope
 xmsw  src       en_h      vss       vss       sg13_hv_nmos w=8u   l=0.6u ng=2
 xmnr  nb        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
-* triode gate, three diodes above VSS
+* triode gate, two diodes above VSS
+* The diodes are long, so their overdrive rises with temperature and offsets
+* part of the threshold's fall. Two of them then give xmr the slope that three
+* short ones gave, and leave xmvr in saturation at VIN 2.7 V and -40 C.
 xmvr  vr        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
-xdv3  vr        vr        vr2       vss       sg13_hv_nmos w=1u   l=2u   ng=1
-xdv2  vr2       vr2       vr1       vss       sg13_hv_nmos w=1u   l=2u   ng=1
-xdv1  vr1       vr1       vss       vss       sg13_hv_nmos w=1u   l=2u   ng=1
+xdv2  vr        vr        vr1       vss       sg13_hv_nmos w=0.5u l=5u   ng=1
+xdv1  vr1       vr1       vss       vss       sg13_hv_nmos w=0.5u l=5u   ng=1
 xdvr  vr        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xdvr1 vr1       en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
 * ------------------------------------------------------------------
 * Start-up

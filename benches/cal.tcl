@@ -247,10 +247,14 @@ proc cal::run {root} {
     }
     set core [read_text [file join $root analog ldo_core.sp]]
     set subckts [netlist::parse "[read_text $::env(SIGNOFF_NETLIST)]\n$core"]
-    # The trim nets follow the code under test, so they get no guess.
+    # The trim nets follow the code under test, so they get no guess. The
+    # idle comparator's nodes keep their charge through the search but sit
+    # at VSS in the operating points, so they keep nodeset.inc's guesses.
+    set preset [netlist::nodeset_nets [file join $root benches include nodeset.inc]]
     set nets {}
     foreach net [lsort -unique [concat [netlist::instance_nets $circuit xcore] [netlist::inner_nets $subckts ldo_core xcore]]] {
-        if {![string match trim* $net] && ![string match xcore.xdac.* $net]} {
+        if {![string match trim* $net] && ![string match xcore.xdac.* $net]
+            && $net ni $preset} {
             lappend nets $net
         }
     }
@@ -341,6 +345,7 @@ proc cal::run {root} {
     set deck [open cal_hold_run.sp w]
     puts $deck "cal_hold_run held code at $::env(SIGNOFF_CORNER)"
     puts $deck [join $includes \n]
+    puts $deck ".include [file join $root benches include nodeset.inc]"
     puts $deck $circuit
     foreach net $nets {
         puts $deck ".nodeset v($net)=[dict get $guess $net]"

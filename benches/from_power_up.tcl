@@ -119,22 +119,6 @@ proc power_up::steppings {log} {
     return [regexp -all -line $stepping $log]
 }
 
-# Nets that benches/include/nodeset.inc already guesses
-proc power_up::preset_nets {root} {
-    set handle [open [file join $root benches include nodeset.inc]]
-    set text [read $handle]
-    close $handle
-    set nets [regexp -all -inline {v\(([^)]+)\)} $text]
-    set result {}
-    foreach {match net} $nets {
-        lappend result [string tolower $net]
-    }
-    if {![llength $result]} {
-        error "nodeset.inc guesses no net"
-    }
-    return $result
-}
-
 # True when the log of a failed transient ends on a collapsed step
 proc power_up::step_collapsed {log} {
     set handle [open $log]
@@ -239,7 +223,7 @@ proc power_up::run {root deck_path loads} {
 
         # The idle comparator's nodes keep their charge through the power-up
         # but sit at VSS in the operating point; nodeset.inc guesses them.
-        foreach net [preset_nets $root] {
+        foreach net [netlist::nodeset_nets [file join $root benches include nodeset.inc]] {
             dict unset guess $net
         }
 

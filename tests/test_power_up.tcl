@@ -50,9 +50,10 @@ must_fail guess_twice {power_up::guesses "$log\nguess vout = 1.1" {vout}}
 must_fail guess_nan   {power_up::guesses "guess vout = nan" {vout}}
 must_fail guess_text  {power_up::guesses "guess vout = high" {vout}}
 
-set presets [power_up::preset_nets $root]
+set presets [netlist::nodeset_nets [file join $root benches include nodeset.inc]]
 check preset_cmp      {"xcore.xcmp.vdd" in $presets}
 check preset_only_cmp {[llength [lsearch -all -not -glob $presets xcore.xcmp.*]] == 0}
+must_fail preset_missing {netlist::nodeset_nets [file join $root benches include none.inc]}
 
 #------------------------------------------------------------------------------
 # Operating points

@@ -115,6 +115,24 @@ proc netlist::instance_nets {text instance} {
     error "the bench has no instance $instance"
 }
 
+# Nets that a file of .nodeset lines guesses, lower case
+proc netlist::nodeset_nets {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach line [lines $text] {
+        if {![string match .nodeset* $line]} continue
+        foreach {match net} [regexp -all -inline {v\(([^)]+)\)} $line] {
+            lappend result $net
+        }
+    }
+    if {![llength $result]} {
+        error "$path guesses no net"
+    }
+    return $result
+}
+
 # Flattened MOS devices of one instance of cell, as a list of
 # {path model drain gate source body}. Nodes inside carry the path as
 # ngspice names them (xcore.xbias.nb); ports take the caller's nodes.
