@@ -58,6 +58,13 @@ xmip vpark pd vin vin sg13_hv_pmos w=0.4u l=2u ng=1
 xmpk  vpark vpark vss vss sg13_hv_nmos w=20u l=0.5u ng=2
 xswpk eo_s  cal_h vpark vss sg13_hv_nmos w=4u l=0.6u ng=1
 
+* eo_s clamp to VOUT
+* Diode-connected 1:4000 copy of Mc from eo_s to VOUT, body on VSS. With
+* VOUT near zero it has Mc's threshold, so the EA cannot wind eo_s up
+* under a short and the pass current stays near 38 to 48 mA. At 1.2 V
+* its body effect keeps it off (0.5 nA or less in regulation).
+xmcl eo_s eo_s vout vss sg13_hv_nmos w=0.5u l=0.5u ng=1
+
 * compensation, 10 pF
 xcc eo_s vss cap_cmim w=82u l=82u
 
