@@ -42,11 +42,17 @@ xmnd  bias bias vss vss sg13_hv_nmos w=10u l=2u ng=2
 xmnp  pd   bias vss vss sg13_hv_nmos w=10u l=2u ng=2
 xmpd  pd   pd   vin vin sg13_hv_pmos w=4u  l=2u ng=1
 
-* Ib into PG and the equal bleed from VOUT, 50 uA
+* Ib into PG and the equal bleed from VOUT, 90 uA
+* Mc carries about Ib at the light end of a load step, and at 105 C it
+* needs 90 uA for the gm that keeps the 0.5 to 5 mA undershoot in limit.
 xmib0 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
 xmib1 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
+xmib2 pg pd vin vin sg13_hv_pmos w=20u l=2u ng=5
+xmib3 pg pd vin vin sg13_hv_pmos w=12u l=2u ng=3     ; 15 uA
 xmbl0 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
 xmbl1 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
+xmbl2 vout bias vss vss sg13_hv_nmos w=50u l=2u ng=10
+xmbl3 vout bias vss vss sg13_hv_nmos w=30u l=2u ng=6     ; 15 uA
 
 * cascode bias current 2 uA, park current 0.5 uA
 xmik vcasc pd vin vin sg13_hv_pmos w=1.6u l=2u ng=1
