@@ -120,13 +120,23 @@ Cause
    conductance until their current flows (about 3e-23 A of saturation
    current at -40 C).
 Fix
-   Open. Two diodes instead of three made the trim step at ss_2v7_m40C
-   and 27 C worse (1.670 mV) and sent a loop operating point to the
-   transient fallback. A start diode across the pnps let the load_step
-   operating point converge but sent three of the loop bench's five
-   points to the transient fallback, with a PG pole of 0.20 Hz instead of
-   12.8 MHz, so it was rejected. The benches that can start from a
-   power-up now do (section 4.2).
+   The gate sits on two long diodes (0.5 by 5 um), whose overdrive rises
+   with temperature and offsets part of the threshold's fall, and xmr is
+   0.65 um wide. The gate is 0.46 V below VIN at ss_2v7_m40C and -40 C
+   (0.024 V before) and its feed PMOS is 0.24 V into saturation (own
+   rows bias_gate_headroom and bias_gate_feed_saturated, bias_op). xmr's
+   resistance at tt is 13.4, 19.7 and 28.6 kOhm at -40, 27 and 105 C
+   against 13.5, 19.7 and 29.1 kOhm before, and the trim step stays at
+   0.79 to 0.82 mV at 8 of the 9 points of trim_lsb. An earlier try of
+   two short diodes made the trim step at ss_2v7_m40C and 27 C worse
+   (1.670 mV).
+
+   With the gate fixed, psr at tt fell back to VOUT = 3.9 mV, because the
+   six-diode chain that set vhi for the enable complement carried only
+   pA when cold and its nodes were left to leakage. vhi now comes from
+   a 10-segment rhigh divider (0.7 VIN, 0.3 uA at 3.3 V), which also
+   flows with EN low (0.14, 0.26 and 0.44 uA at ss, tt and ff,
+   bias_start).
 
 2.5 Small-signal benches without a clean operating point
 ---------------------------------------------------------
@@ -323,6 +333,16 @@ Attempt 3
    and 3.8 uA/V at 50 uA of Ib, a point away from regulation (psr and
    loop, ss_2v7_m40C). Not kept. The undershoot can be met with more Ib
    once the operating points of section 2.4 are solved.
+Fix
+   Ib of 90 uA, kept once the bias block's gate stack had its headroom
+   (section 2.4) and psr and loop started from a power-up (section 2.5).
+   The undershoot is 72.6, 61.7 and 90.3 mV at tt_3v3_27C, ss_2v7_m40C
+   and ff_3v6_105C, and 95.2, 96.1 and 94.5 mV at 2.7 V and 105 C (tt,
+   ss, ff), with Mc at 127 to 147 uA on the light plateau (load_step).
+   psr and loop converge by Newton iteration at every corner (psr_1meg
+   39.3 dB at ff, pm_50u at least 70.2 deg). The quiescent current at
+   tt_3v3_27C and 50 uA is 147.7 uA against 150 (operating point of the
+   loop deck), so Ib cannot grow further.
 
 4.2 Operating point of the transient benches at ss_2v7_m40C
 ------------------------------------------------------------
@@ -348,10 +368,12 @@ Fix
 -------------------------------
 
 Symptom
-   VOUT peaks at 1.71 to 1.77 V after a 2 us short through 1 Ohm is
-   released (overload, three corners).
+   VOUT peaked at 1.708, 1.716 and 1.721 V (tt_3v3_27C) and 1.648,
+   1.651 and 1.605 V (ss_2v7_m40C) at 50 uA, 1 mA and 5 mA after a 2 us
+   short through 1 Ohm was released (overload).
 Cause
-   The EA winds eo_s up while VOUT is held low, and nothing limits it.
+   The EA winds eo_s up while VOUT is held low. After release Mc stays
+   on until VOUT nears eo_s less a threshold.
 Attempt 1
    A 1:400 copy of Mc from eo_s to VOUT, through a switch whose gate
    sits on the 5 uA bias diode, so that it conducts only while VOUT is
@@ -360,7 +382,27 @@ Attempt 1
    1.199 V at tt_3v3_27C and ff_3v6_105C at every load, with load
    regulation and undershoot unchanged. The operating point at
    ss_2v7_m40C then failed at most loads, so the clamp was reverted.
-   Still open.
+Attempt 2
+   A 2 um diode-connected copy of Mc (1:1000) from eo_s to VOUT with its
+   body on VSS. VOUT peaked at 1.1993 V at ff_3v6_105C, but at
+   ss_2v7_m40C and 5 mA it held the pass current under the short to
+   about 10.8 mA (dev run), too little margin for a small device's
+   threshold mismatch to let VOUT recover at 5 mA.
+Attempt 3
+   Two 5 um diodes stacked from eo_s to VOUT in Mc's well, to keep the
+   clamp above Mc's threshold for any VOUT. eo_s was held at 1.68 V at
+   ss_2v7_m40C and 50 uA, and VOUT peaked at 1.434 V (dev run), because
+   PG recovers too slowly from Mc's gate drive under the short.
+Fix
+   The diode of attempt 2 at 0.5 by 0.5 um (1:4000). Under the short
+   eo_s is held at 0.79 to 0.94 V and the pass current at 38 to 48 mA.
+   After release VOUT follows eo_s up at the EA's slew and peaks at
+   1.1991 to 1.1993 V at every corner and load (overload). In regulation
+   the clamp's body effect keeps it at 1.45 pA (ss, 50 uA) to 0.50 nA
+   (ff, 5 mA) (dev runs), and the undershoot did not move (load_step).
+   With the old loop bench the 50 uA point at ss_2v7_m40C then failed
+   every fallback; from the power-up start of section 2.5 it converges
+   by Newton iteration (loop, three corners).
 
 5. Bias and shifters
 ====================

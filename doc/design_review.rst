@@ -142,19 +142,21 @@ of the changes (R17 to R21) are listed below.
    * - R13
      - VOUT overshoots to 1.7 V or more when an overload is released.
      - reliability of the core supply
-     - Open. A switched copy of Mc clamping eo_s held 1.199 V at tt and
-       ff but broke the operating point at ss_2v7_m40C and was reverted
-       (design note 4.3).
-     - overload bench, own rows ``overload_peak_*``: 1.708 to 1.770 V
-       (section 4). Listed in signoff/pending.
+     - eo_s is clamped to VOUT by a diode-connected 1:4000 copy of Mc with
+       its body on VSS, so the EA cannot wind up under a short (design
+       note 4.3, three attempts before it).
+     - overload bench, own rows ``overload_peak_*``: 1.1991 to 1.1993 V
+       at the three corners and three loads (signoff sim overload).
    * - R14
      - The undershoot misses 100 mV hot: 107.3 mV at ff_3v6_105C,
        110.9 and 111.6 mV at 2.7 V and 105 C (ff, ss).
      - breaks undershoot
-     - Open after two attempts (Ib 75 uA, Ib 90 uA), each of which broke
-       an operating point at ss_2v7_m40C (design note 4.1).
-     - load_step, locked row and own row ``undershoot_hot_low_vin``.
-       Listed in signoff/pending.
+     - Ib of 90 uA, kept after the operating points were mended (design
+       note 4.1, attempt 4). Quiescent current 147.7 uA at tt against
+       150.
+     - load_step, locked row and own row ``undershoot_hot_low_vin``:
+       72.6, 61.7 and 90.3 mV (tt, ss, ff) and 96.1 mV worst at 2.7 V
+       and 105 C (signoff sim load_step).
    * - R15
      - Operating points fell back to ngspice's transient, or to an
        unpowered state.
@@ -194,8 +196,10 @@ of the changes (R17 to R21) are listed below.
    * - R19
      - A fixed eo_s clamp does not hold 1.32 V at light load.
      - reliability
-     - The attempt of R13 refers the clamp to a copy of Mc.
-     - overload bench at 50 uA, 1 mA and 5 mA at every corner.
+     - The clamp of R13 is referred to VOUT through Mc's own threshold,
+       not a step above eo_s's level, so light load needs no allowance.
+     - overload bench at 50 uA: 1.1992 V (tt), 1.1991 V (ss), 1.1993 V
+       (ff).
    * - R20
      - A flat trim LSB with a +/-15 % spread cannot meet both old trim
        targets.
