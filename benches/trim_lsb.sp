@@ -56,6 +56,20 @@ evfb vfb_src vref eo mir 1
 rvfb vfb_src vfb 1k
 
 *------------------------------------------------------------------------------
+* First guess
+*------------------------------------------------------------------------------
+* From ngspice's own guess the points at ss_2v7_m40C and 27 C ended in the
+* transient fallback, which left eo and mir unsettled. A guess for the EA's
+* nets near the regulating state, referred to VIN on the PMOS side, lets
+* Newton iteration solve them. The other corners still need gmin stepping,
+* and at -40 C only a guess for every net, bias included, avoided it.
+.nodeset v(xea.xp3)={vdd-0.31}  v(xea.xp4)={vdd-0.31}  v(xea.gp)={vdd-0.82}
+.nodeset v(mir)={vdd-1.21}      v(eo)={vdd-1.21}       v(eo_s)={vdd-1.21}
+.nodeset v(xea.pt)={vdd-0.87}   v(xea.tail)=1.36       v(xea.nb)=0.71
+.nodeset v(xea.nbs)=0.36        v(fold_a)=0.35         v(fold_b)=0.35
+.nodeset v(vfb)=0.6             v(xea.vfbi)=0.6        v(xea.gis)=0
+
+*------------------------------------------------------------------------------
 * Control
 *------------------------------------------------------------------------------
 .control
