@@ -191,6 +191,28 @@ Fix
    (power_up_retries, search_retries). Run: cal.tcl on sample 14 at
    tt_3v3_27C gave code 19 and 0.08 mV after one repeat.
 
+2.7 False point of the trim bench at ss_2v7_m40C and 27 C
+---------------------------------------------------------
+
+Symptom
+   At codes 16 and 31 Newton iteration, both gmin methods and source
+   stepping failed, and the transient fallback left eo 51 mV below its
+   DC value: lsb 1.020 mV, step balance 0.693 and mid-scale repeat
+   5.84 mV (signoff sim trim_lsb, ss_2v7_m40C at 27 C).
+Cause
+   The solver's path from ngspice's own guess, not a node without a DC
+   path: every node has one in the converged solution, and 1 GOhm on any
+   one of five unrelated nets (tail, gis, eo_s, fold_a, fold_b) let gmin
+   stepping finish (dev runs). A DC sweep of VIN from zero failed at its
+   first point, and itl1 = 1000 changed nothing.
+Fix
+   The bench guesses the EA's nets near the regulating state, the PMOS
+   side referred to VIN. All four points there converge by Newton
+   iteration and give 0.833 mV, the figure that gmin stepping reached
+   with 1 GOhm on tail or fold_b (0.8332 and 0.8331 mV). The other eight
+   points still need gmin stepping, but none falls back (trim_lsb, three
+   corners at -40, 27 and 105 C: 0.788 to 0.833 mV, balance 1.000).
+
 3. Calibration bench
 ====================
 
