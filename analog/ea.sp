@@ -66,6 +66,16 @@ xisp eo gis    eo_s eo sg13_hv_pmos w=20u l=0.5u ng=4
 xgsp mir cal_hb gis vin sg13_hv_pmos w=0.5u l=4u   ng=1
 xgsn gis cal_hb vss vss sg13_hv_nmos w=1u   l=0.6u ng=1
 
+* mirror park while the bias is off
+* With the bias off nothing sinks the mirror, and mir and eo rose to
+* VIN - 0.2 V, 3.4 V above the switch gates and eo_s held at VSS. The
+* long sink draws a few hundred nA and parks mir 0.55 to 0.7 V below VIN.
+* Sinks of 50 to 100 um disturbed the core's operating points.
+xid1 id1  id1  vin vin sg13_hv_pmos w=0.5u l=40u ng=1
+xid2 idle idle id1 id1 sg13_hv_pmos w=0.5u l=40u ng=1
+xidn idle nb   vss vss sg13_hv_nmos w=4u   l=2u  ng=1   ; 1 uA copy holds idle low while the bias runs
+xmpk mir  idle vss vss sg13_hv_nmos w=0.5u l=150u ng=1  ; idle is held about 1 V below VIN by the diode pair
+
 * wire load estimates, remove once drawn
 xweo  eo  vss cparasitic c=50f
 xwmir mir vin cparasitic c=50f  ; routed over VIN's n-well
