@@ -536,9 +536,22 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    small" on vref during the VIN ramp (gate_stress, tt_3v3_27C at 3.6 V).
    10 fF from every node to ground, the system bench's wiring estimate,
    let it run.
-9.4 EA switches above 3.3 V hot
+9.4 EA switches above 3.3 V while the EA is off
    After the change of 9.1, the scan found 3.40 V gate to source on the
    EA's EQ switch PMOS with EN low and 3.38 V on its isolation PMOS with
    VAON absent (gate_stress, ff_3v6_105C, commit 6fe965b), against 2.86 V
-   before. Open and listed.
-
+   before; 3.21 V at tt_3v3_27C and 3.6 V. With the bias off nothing
+   sinks the PMOS cascode mirror, so mir and eo float up to VIN - 0.2 V
+   while eq_hb, cal_hb and eo_s sit at VSS. Pulling mir to VSS would put
+   3.6 V on the mirror's own gates. A long NMOS sink on mir, gated by a
+   node that two PMOS diodes pull up and a copy of the bias holds low
+   while the bias runs, parks mir 0.55 to 0.7 V below VIN. At 150 um it
+   gives 3.04 V (ff) and 2.90 V (tt) in both off states (gate_stress at
+   3.6 V), with eo and mir in regulation unchanged to the millivolt.
+   Sinks of 50 to 100 um sent psr and loop operating points to the
+   transient fallback or stopped the cal power-up at tt_3v3_27C, and the
+   150 um sink first stopped the cal bench's -40 C sweep points at
+   ss_2v7_m40C (dev runs before the changes of sections 2.4 and 2.5).
+   With those changes cal at ss_2v7_m40C converges by Newton iteration
+   at every point (0.74 mV, code error 0), and psr and loop at the three
+   corners show no stepping (signoff sim cal, psr, loop).

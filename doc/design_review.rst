@@ -102,11 +102,13 @@ below.
      - Up-shifters swing to a clamped VCL, the comparator is powered
        only while calibrating, drivers at VIN use resistor pull-ups, the
        down-shifter's VIN-absent pull-up has its gate on a diode stack
-       (design note 9.2).
+       (design note 9.2), and the EA's mirror is parked while the bias
+       is off (design note 9.4).
      - ``gate_stress`` scans every MOS device of ldo_core in four
        settled states at VIN 3.6 V (own rows ``gate_stress_hv``,
-       ``gate_stress_lv``, ``gate_stress_vaon_off``; section 5). Two EA
-       switches exceed 3.3 V at ff_3v6_105C; listed.
+       ``gate_stress_lv``, ``gate_stress_vaon_off``; section 5): 3.04 V
+       at ff_3v6_105C and 2.90 V at tt_3v3_27C (signoff sim gate_stress
+       at 3.6 V).
 
 2. Findings of the first cut's runs and of the changed plan
 ===========================================================
@@ -249,9 +251,9 @@ The cases found by reading the plan a second time are answered below.
    * - C4
      - Full-swing control signals hold 3.6 V across hv gates in lasting
        states.
-     - Partly fixed. The whole-core scan finds the shifters and
-       comparator within 3.3 V, but two EA switches reach 3.40 V (EN
-       low) and 3.38 V (VAON absent) at ff_3v6_105C; listed.
+     - Fixed. The whole-core scan finds every hv device within 3.3 V
+       in every lasting state: 3.04 V at ff_3v6_105C and 2.90 V at
+       tt_3v3_27C, after the EA's mirror park (design note 9.4).
      - gate_stress (section 5)
 
 4. Block figures
@@ -344,8 +346,28 @@ first at commit f85c973 (first cut's EA and trim DAC) and then at commit
      - 1.32
 
 The EA's switch changes for the hot search (design note 9.1) raised the
-EN-low and VAON-absent figures above 3.3 V at ff_3v6_105C. Both rows are
-listed in signoff/pending.
+EN-low and VAON-absent figures above 3.3 V at ff_3v6_105C. With the EA's
+mirror parked while the bias is off (design note 9.4, circuits of commit f4137a2
+), signoff sim gate_stress at VIN 3.6 V gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - tt at 3.6 V
+     - ff_3v6_105C
+   * - EN low, worst hv abs(VGS) (V)
+     - 2.90
+     - 3.04
+   * - regulating at 50 uA and 5 mA (V)
+     - 2.88
+     - 2.86
+   * - VAON absent (V)
+     - 2.90
+     - 3.04
+   * - lv devices, largest terminal pair (V)
+     - 1.20
+     - 1.32
 
 6. Power-up runs
 ================
