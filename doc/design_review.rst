@@ -347,8 +347,9 @@ first at commit f85c973 (first cut's EA and trim DAC) and then at commit
 
 The EA's switch changes for the hot search (design note 9.1) raised the
 EN-low and VAON-absent figures above 3.3 V at ff_3v6_105C. With the EA's
-mirror parked while the bias is off (design note 9.4, circuits of commit f4137a2
-), signoff sim gate_stress at VIN 3.6 V gave the figures below.
+mirror parked while the bias is off (design note 9.4, the circuits of
+commit f4137a2), signoff sim gate_stress at VIN 3.6 V gave the figures
+below.
 
 .. list-table::
    :header-rows: 1
