@@ -51,7 +51,7 @@ signoff: build/sar_cal.spice
 # Each block's shortest bench at the crossings of the specification's
 # ranges, and the whole circuit powered up in both supply orders.
 crossings: build/sar_cal.spice
-	$(SIGNOFF) sim $(RECORDS) psr loop load_step overload bias_start trim_lsb cal \
+	$(SIGNOFF) sim $(RECORDS) psr loop load_step overload bias_start bias_op trim_lsb cal \
 	    --corner $(CROSSINGS) --samples 0 -j 8 --out build/signoff/crossings
 
 power-up: build/sar_cal.spice
