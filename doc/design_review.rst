@@ -218,6 +218,16 @@ of the changes (R17 to R21) are listed below.
      - Not drawn yet. The schematic keeps separate bodies.
      - loop prints Mc's vds - vdsat at 5 mA: 0.073 V (tt), 0.064 V
        (ss), 0.043 V (ff). LVS waits for the layout.
+   * - R22
+     - The feedforward path adds little at 1 MHz. With the FFA's
+       coupling capacitor on VSS instead of VIN, psr_1meg read 38.4 dB
+       (ff) to 47.0 dB against 39.3 to 48.9 dB with it; a doubled FFA
+       output mirror read 40.3 to 51.3 dB (signoff sim psr, three
+       corners, on patched copies of commit fa0e90c).
+     - misses the psr_1meg stretch aim at ff_3v6_105C
+     - Open. The FFA's gain is below its optimum, so the cancellation
+       is far from complete; its gain against corner needs a sweep.
+     - psr, stretch row ``psr_1meg_stretch`` (39.3 dB at ff_3v6_105C).
 
 3. Cases of the second reading
 ==============================

@@ -54,57 +54,51 @@ VAON.
 
 ## 3. Results
 
-The figures below come from one `make test` (own tests, then
-`signoff run signoff/tomtit_rail.toml`) at commit 6fe965b, on the
-schematic (kind models); no block is drawn yet, so every figure is a
-schematic figure. That run ended SIGNOFF FAIL because of a parser gap in
-the gate-stress scan, which was mended afterwards; the gate-stress
-figures come from `signoff sim` after the mend. Rows marked pending are
-listed in `signoff/pending` with their reason.
+Every figure below is a schematic figure (kind models); no block is drawn
+yet. The figures come from `signoff sim` runs of single benches at the
+three corners, each named in the source column by the commit whose
+circuits it ran; the full CI run's verdict is in the closing record of
+this work. Rows marked pending are listed in `signoff/pending` with their
+reason.
 
-| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C |
-|---|---|---|---|---|
-| psr_1meg (dB) | >= 30 (stretch 40) | 40.95 | 45.93 | 38.58 |
-| psr_10k (dB) | >= 50 | 71.32 | 69.93 | 67.73 |
-| pm_50u (deg) | >= 45 | 72.87 | 76.47 | 71.57 (run void, pending) |
-| pm_5m (deg) | >= 45 | 89.64 | 89.93 | no operating point (pending) |
-| undershoot (mV) | <= 100 | 84.6 | 71.3 | 107.3 (pending) |
-| cal_error_corners (mV) | <= 8 | 0.87 | 0.76 | 0.99 |
-| cal_error, 30 samples, worst / mean (mV) | <= 8 (stretch 4) | 1.80 / 0.62 (28 ran) | 1.36 / 0.46 (20 ran) | 2.12 / 0.64 |
-| cal_error_before, 30 samples, worst (mV) | printed | 8.69 | 8.45 | 8.74 |
-| startup (us) | <= 30 | 21.67 | 23.90 | 21.14 |
-| function_tt / function (mV) | <= 12 / 24 | 0.89 | 0.80 | 0.99 |
-| iq (uA) | <= 150 at tt | 105.8 | | |
-| bias_start (us) | <= 5 | 0.19 | 0.23 | 0.47 |
+| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
+|---|---|---|---|---|---|
+| psr_1meg (dB) | >= 30 (stretch 40) | 42.03 | 48.88 | 39.31 | psr, f4137a2 |
+| psr_10k (dB) | >= 50 | 71.45 | 71.49 | 68.10 | psr, f4137a2 |
+| pm_50u (deg) | >= 45 | 70.21 | 74.03 | 72.25 | loop, f4137a2 |
+| pm_5m (deg) | >= 45 | 89.27 | 89.59 | 89.13 | loop, f4137a2 |
+| undershoot (mV) | <= 100 | 72.6 | 61.7 | 90.3 | load_step, 1410fac |
+| cal_error_corners (mV) | <= 8 | 0.87 | 0.74 | 0.96 | cal, f4137a2 |
+| cal_error, 30 samples, worst / mean (mV) | <= 8 (stretch 4) | 1.03 / 0.46 | 1.20 / 0.46 | 1.61 / 0.55 | cal, 1410fac |
+| cal_error_before, 30 samples, worst / mean (mV) | printed | 11.22 / 4.39 | 10.93 / 4.21 | 11.37 / 4.51 | cal, 1410fac |
+| startup (us) | <= 30 | 21.70 | 23.66 | 21.05 | system, fa0e90c |
+| function_tt / function (mV) | <= 12 / 24 | 0.88 | 0.76 | 0.97 | system, fa0e90c |
+| iq (uA) | <= 150 at tt | 147.9 | (131.8) | (159.7) | system, fa0e90c |
+| bias_start (us) | <= 5 | 0.25 | 0.24 | 0.32 | bias_start, 74254ae |
 
-The project's own rows are listed below, from the same run.
+iq is judged at typical only; the other two corners are printed for
+information. The project's own rows are listed below.
 
-| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C |
-|---|---|---|---|---|
-| ready_vout (mV) | <= 12 | 0.84 | 0.73 | 0.94 |
-| ready_time (us) | <= 30 | 27.5 | 28.5 | 27.5 |
-| undershoot_hot_low_vin, 2.7 V and 105 C (mV) | <= 100 | | 111.6 (pending) | 110.9 (pending) |
-| overload_peak at 50 uA / 1 mA / 5 mA (V) | <= 1.32 | 1.71 / 1.72 / 1.72 | 1.65 / 1.65 / 1.60 | 1.75 / 1.76 / 1.77 (all pending) |
-| trim_lsb at -40 / 27 / 105 C (mV) | <= 0.9 | 0.79 / 0.82 / 0.81 | 0.82 / 1.06 / 0.82 | 0.79 / 0.82 / 0.82 |
-| trim_range_low / high, worst (mV) | >= 11 | | | 12.59 / 11.80 |
-| cal_error_other_temp, 30 samples, worst (mV) | <= 8 | 2.13 | 2.08 | 1.55 |
-| cal_code_error (codes) | <= 1 | 1 | 0 | 1 |
-| cal_op_newton (points) | 0 | 0 | 0 | 0 |
-| psr_1meg_mismatch, 30 samples, worst (dB) | >= 30 | 40.22 (29 ran, pending) | | |
-| gate_stress_hv at 3.6 V (V) | <= 3.3 | 3.21 | | 3.40 (pending) |
-| gate_stress_vaon_off at 3.6 V (V) | <= 3.3 | 3.21 | | 3.38 (pending) |
-| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 |
+| Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
+|---|---|---|---|---|---|
+| ready_vout (mV) | <= 12 | 0.84 | 0.71 | 0.92 | system, fa0e90c |
+| ready_time (us) | <= 30 | 27.5 | 28.5 | 27.5 | system, fa0e90c |
+| undershoot_hot_low_vin, 2.7 V and 105 C (mV) | <= 100 | (95.2) | 96.1 | 94.5 | load_step, 1410fac |
+| overload_peak at 50 uA / 1 mA / 5 mA (V) | <= 1.32 | 1.199 / 1.199 / 1.199 | 1.199 / 1.199 / 1.199 | 1.199 / 1.199 / 1.199 | overload, 1410fac |
+| trim_lsb at -40 / 27 / 105 C (mV) | <= 0.9 | 0.79 / 0.82 / 0.80 | 0.81 / 0.83 / 0.81 | 0.79 / 0.82 / 0.81 | trim_lsb, f4137a2 |
+| trim_range_low / high, worst (mV) | >= 11 | 12.63 / 11.85 | 12.92 / 12.11 | 12.60 / 11.82 | trim_lsb, f4137a2 |
+| cal_error_other_temp, 30 samples, worst / mean (mV) | <= 8 | 1.51 / 0.68 | 1.83 / 0.80 | 1.95 / 0.55 | cal, 1410fac |
+| cal_code_error (codes) | <= 1 | 1 | 0 | 1 | cal, f4137a2 |
+| cal_op_newton, psr_op_newton, loop_op_newton | 0 | 0 | 0 | 0 | cal, psr, loop, f4137a2 |
+| psr_1meg_mismatch, 30 samples, worst / mean (dB) | >= 30 | 40.89 / 42.27 | | | psr, fa0e90c |
+| bias_gate_headroom, worst of -40 / 27 / 105 C (V) | >= 0.3 | 1.14 | 0.46 | 1.52 | bias_op, 74254ae |
+| gate_stress_hv / vaon_off at 3.6 V (V) | <= 3.3 | 2.90 / 2.90 | | 3.04 / 3.04 | gate_stress, f4137a2 |
+| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 | gate_stress, f4137a2 |
 
-The model, logic-bench and flow rows are not built. Known issues, each
-in `signoff/pending`: the operating point of the whole core is fragile
-at -40 C and at 2.7 V (the bias block's triode gate stack lacks headroom
-there), which voids the loop bench at ff_3v6_105C at 5 mA, 12 of 90 cal
-mismatch runs and one psr mismatch sample, and blocks the larger Ib
-that would meet the undershoot hot; VOUT overshoots after an overload
-is released; the trim step read at ss_2v7_m40C and 27 C comes from a
-fallback point; two EA switches hold more than 3.3 V gate to source at
-ff_3v6_105C with EN low or VAON absent. No block is drawn yet, and the
-crossings of `make crossings` have not been run on these circuits.
+The model, logic-bench and flow rows are not built, no block is drawn,
+and no fault is planted yet; each is in `signoff/pending`. The FFA adds
+only 1 to 2 dB of rejection at 1 MHz (design review R22), so psr_1meg at
+ff_3v6_105C misses its stretch aim of 40 dB.
 
 ## 4. Tools and set-up
 
@@ -136,7 +130,7 @@ targets make records that are too long for CI, with the configuration
 |---|---|
 | `analog/` | one subcircuit a block; `ldo_core.sp` and `tomtit_rail.sp` are the levels above |
 | `rtl/` | calibration and sequencing logic |
-| `benches/` | ngspice testbenches, the command benches `cal.tcl` and `gate_stress.tcl`, and `records.toml` for runs kept out of CI |
+| `benches/` | ngspice testbenches, the command benches `cal.tcl`, `gate_stress.tcl` and `from_power_up.tcl` (psr and loop from a powered-up core), and `records.toml` for runs kept out of CI |
 | `benches/lib/` | Tcl helpers of the benches: figures, waveforms, netlist flattening, ngspice runs |
 | `scripts/`, `mk/` | synthesis and netlisting |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
