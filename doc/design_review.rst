@@ -410,5 +410,69 @@ f85c973 and the second at 272f7c4, with the first cut's trim DAC and FFA.
 ``make crossings`` runs each block's shortest bench at the crossings of
 the specification's ranges (ss at 2.7 V and 105 C, ff at 3.6 V and
 -40 C, ff at 2.7 V and 105 C, tt at 2.7 V, and ss and ff devices with the
-opposite passives). It has not been run on this version of the circuits,
-so the corners are not counted as closed.
+opposite passives). It was run once on the circuits of commit 865c8e0
+(schematic, nominal devices). Every row that the benches print was met
+at all six crossings, with no operating point by stepping or fallback.
+The main figures are listed below; trim_lsb is the mean step at -40, 27
+and 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - psr_1meg (dB)
+     - pm_50u / pm_5m (deg)
+     - undershoot (mV)
+     - cal error (mV) / code error
+     - trim_lsb (mV)
+     - bias start (us)
+   * - ss_2v7_105C
+     - 43.32
+     - 74.3 / 90.6
+     - 96.1
+     - 0.77 / 0
+     - 0.81 / 0.83 / 0.81
+     - 0.75
+   * - ff_3v6_m40C
+     - 40.12
+     - 66.0 / 88.1
+     - 56.4
+     - 0.88 / 1
+     - 0.79 / 0.82 / 0.81
+     - 0.29
+   * - ff_2v7_105C
+     - 37.42
+     - 73.0 / 89.5
+     - 94.5
+     - 0.84 / 0
+     - 0.83 / 0.86 / 0.84
+     - 0.62
+   * - tt_2v7_27C
+     - 48.32
+     - 72.2 / 89.5
+     - 74.6
+     - 0.81 / 0
+     - 0.82 / 0.85 / 0.82
+     - 0.44
+   * - ss_bcs_2v7_m40C
+     - 44.75
+     - 70.5 / 88.5
+     - 59.6
+     - 0.78 / 0
+     - 0.86 / 0.89 / 0.87
+     - 0.47
+   * - ff_wcs_3v6_105C
+     - 41.53
+     - 73.8 / 90.1
+     - 91.8
+     - 0.90 / 1
+     - 0.74 / 0.77 / 0.75
+     - 0.34
+
+Two figures sit close to their limits: the trim step with ss devices and
+bcs passives (0.894 mV at 27 C against 0.9), and the trim range towards
+code 31 with ff devices and wcs passives at -40 C (11.09 mV against 11).
+The unit current and the pair's gm move apart when the rppd and the
+MOS devices sit at opposite corners. The overload peaks were 1.1991 to
+1.1994 V, the bias gate headroom at least 0.38 V, and psr_10k at least
+67.6 dB at every crossing.
