@@ -226,7 +226,11 @@ of the changes (R17 to R21) are listed below.
        corners, on patched copies of commit fa0e90c).
      - misses the psr_1meg stretch aim at ff_3v6_105C
      - Open. The FFA's gain is below its optimum, so the cancellation
-       is far from complete; its gain against corner needs a sweep.
+       is far from complete; its gain against corner needs a sweep. Two
+       other patched copies also read higher rejection: the cascode
+       gate's bypass on VSS instead of VOUT (40.0 to 49.5 dB) and a
+       replica diode a tenth as wide (41.3 to 57.9 dB). The balance of
+       the replica, Mc and the FFA has to be revisited as one.
      - psr, stretch row ``psr_1meg_stretch`` (39.3 dB at ff_3v6_105C).
 
 3. Cases of the second reading
