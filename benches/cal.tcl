@@ -2,6 +2,7 @@
 # cal.tcl  offset search and held-code operating points
 #------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] lib netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] lib ngspice.tcl]
 
 namespace eval cal {
     variable target_v   1.2
@@ -9,11 +10,6 @@ namespace eval cal {
     variable hot        105
     variable stops      {8 8.5 9.5 10 11 11.5 12.5 13 14 14.5}
     variable temp_steps 10
-
-    # ngspice's messages for an operating point that Newton iteration
-    # alone did not solve
-    variable fallback {(?i)transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
-    variable stepping {(?i)starting (dynamic gmin|true gmin|source) stepping}
 }
 
 #------------------------------------------------------------------------------
@@ -131,8 +127,8 @@ proc cal::check_stops {printed end_us tend_us} {
 # transient fallback or fail; the points that Newton iteration reached
 # only through gmin or source stepping are counted and returned.
 proc cal::check_ops {log count} {
-    variable fallback
-    variable stepping
+    set fallback $ngspice::fallback
+    set stepping $ngspice::stepping
     set current {}
     set seen 0
     set stepped {}
@@ -263,14 +259,7 @@ proc cal::run {root} {
         ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $root analog ldo_core.sp]"]
 
-    # The kit's compact models are OSDI; ngspice loads them from .spiceinit.
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set num_threads=1"
-    puts $init "set ng_nomodcheck"
-    foreach model [lsort [glob -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]] {
-        puts $init "osdi $model"
-    }
-    close $init
+    ngspice::init $dir
     cd $dir
 
     #--------------------------------------------------------------------------

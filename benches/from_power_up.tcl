@@ -12,6 +12,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib netlist.tcl]
 source [file join $here lib figures.tcl]
+source [file join $here lib ngspice.tcl]
 
 namespace eval power_up {
     variable settle_us  40
@@ -22,11 +23,6 @@ namespace eval power_up {
     # ramp sent Newton iteration at that corner to gmin stepping, so it
     # gets none and is found from the rest.
     variable unguessed  {xcore.ss}
-
-    # ngspice's messages for an operating point that Newton iteration alone
-    # did not solve
-    variable fallback {(?i)transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
-    variable stepping {(?i)starting (dynamic gmin|true gmin|source) stepping}
 }
 
 #------------------------------------------------------------------------------
@@ -111,12 +107,10 @@ proc power_up::guesses {log nets} {
 
 # A fallback fails the run; gmin and source stepping are counted.
 proc power_up::steppings {log} {
-    variable fallback
-    variable stepping
-    if {[regexp -line $fallback $log line]} {
+    if {[regexp -line $ngspice::fallback $log line]} {
         error "an operating point did not converge by Newton iteration: $line"
     }
-    return [regexp -all -line $stepping $log]
+    return [regexp -all -line $ngspice::stepping $log]
 }
 
 # True when the log of a failed transient ends on a collapsed step
@@ -127,30 +121,12 @@ proc power_up::step_collapsed {log} {
     return [regexp {(?i)timestep too small} $text]
 }
 
-proc power_up::ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $deck: $message"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {[regexp -line {^(Error|.*[Ff]atal).*$} $text line]} {
-        error "ngspice reported on $deck: $line"
-    }
-    return $text
-}
-
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 proc power_up::run {root deck_path loads} {
     variable settle_us
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
-        if {![info exists ::env($name)]} {
-            error "environment variable $name is not set"
-        }
-    }
+    ngspice::require_env from_power_up {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}
     if {![llength $loads]} {
         error "no load given"
     }
@@ -172,15 +148,9 @@ proc power_up::run {root deck_path loads} {
         [netlist::inner_nets $subckts ldo_core xcore]]]
     set includes ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
 
-    # The kit's compact models are OSDI; ngspice loads them from .spiceinit.
-    set init [open [file join $::env(SIGNOFF_DIR) .spiceinit] w]
-    puts $init "set num_threads=1"
-    puts $init "set ng_nomodcheck"
-    foreach model [lsort [glob -directory [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi] *.osdi]] {
-        puts $init "osdi $model"
-    }
-    close $init
-    cd $::env(SIGNOFF_DIR)
+    set dir $::env(SIGNOFF_DIR)
+    ngspice::init $dir
+    cd $dir
 
     set steps   0
     set retries 0
@@ -212,7 +182,7 @@ proc power_up::run {root deck_path loads} {
             puts $handle ".endc"
             puts $handle ".end"
             close $handle
-            if {![catch {ngspice $name.sp} log]} break
+            if {![catch {ngspice::run $dir $name.sp $name.log} log]} break
             if {$max_step ne {} || ![step_collapsed $name.log]} {
                 error $log
             }
@@ -242,7 +212,7 @@ proc power_up::run {root deck_path loads} {
         puts $handle $control
         puts $handle ".end"
         close $handle
-        set log [ngspice $name.sp]
+        set log [ngspice::run $dir $name.sp $name.log]
         incr steps [steppings $log]
         append output $log \n
     }

@@ -173,7 +173,9 @@ of the changes (R17 to R21) are listed below.
      - Own rows ``cal_op_newton``, ``psr_op_newton`` and
        ``loop_op_newton`` count the operating points that needed gmin or
        source stepping: 0 at every corner (signoff sim psr and loop at
-       the three corners). A transient fallback fails the bench.
+       the three corners). A transient fallback fails those benches.
+       bias_start still reaches its EN-low starting point only through
+       the transient fallback at tt and ss (listed).
    * - R16
      - Supply rejection was never run over mismatch.
      - may lose psr_1meg margin

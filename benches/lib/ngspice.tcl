@@ -1,7 +1,12 @@
 #------------------------------------------------------------------------------
 # ngspice.tcl  run ngspice in a command bench's folder
 #------------------------------------------------------------------------------
-namespace eval ngspice {}
+namespace eval ngspice {
+    # Messages of an operating point that Newton iteration alone did not
+    # solve, and of the stepping methods that ngspice tries first
+    variable fallback {(?i)transient op|singular matrix|iteration limit|timestep too small|op simulation\(s\) aborted|no convergence}
+    variable stepping {(?i)starting (dynamic gmin|true gmin|source) stepping}
+}
 
 # Environment that every command bench needs from signoff.
 proc ngspice::require_env {bench names} {
