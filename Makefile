@@ -16,6 +16,7 @@ CROSSINGS := ss_2v7_105C,ff_3v6_m40C,ff_2v7_105C,tt_2v7_27C,ss_bcs_2v7_m40C,ff_w
 all: typical
 
 include mk/logic.mk
+include mk/layout.mk
 
 #------------------------------------------------------------------------------
 # Whole circuit at typical

@@ -1,0 +1,21 @@
+#------------------------------------------------------------------------------
+# layout.mk  drawn blocks, from Magic Tcl to GDS
+#------------------------------------------------------------------------------
+# Each layout/BLOCK.tcl runs in build/layout and writes BLOCK.mag and
+# BLOCK_magic.gds there. The GDS then gets the layers that Magic leaves out.
+
+DRAWN   :=
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl scripts/gds_fixup.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/$*.tcl < /dev/null > $*_magic.log 2>&1 \
+	    || { tail -20 $*_magic.log; exit 1; }
+	@test -s build/layout/$*_magic.gds || { tail -20 build/layout/$*_magic.log; \
+	    echo "layout: Magic wrote no GDS for $*" >&2; exit 1; }
+	klayout -b -r scripts/gds_fixup.py -rd source=build/layout/$*_magic.gds -rd target=$@
