@@ -143,6 +143,10 @@ for name, left, right in (("lu_b_worst_right", (ACTIV, 0, 0, 1, 1), (ACTIV, 33, 
 expect_clean("lu_b_diagonal_19p8um", [(ACTIV, -1, -1, 0, 0), strap, *tie(13, 13)])
 expect_violation("lu_b_diagonal_20p5um", [(ACTIV, -1, -1, 0, 0), strap, *tie(13.5, 13.5)], "LU.b")
 
+# at 22.5 degrees, where an octagon reaches 8 % too far: 19.5 um and 20.5 um
+expect_clean("lu_b_octagon_19p5um", [(ACTIV, -1, -1, 0, 0), strap, *tie(17.02, 6.46)])
+expect_violation("lu_b_octagon_20p5um", [(ACTIV, -1, -1, 0, 0), strap, *tie(17.94, 6.85)], "LU.b")
+
 # a tie ring keeps its hole: the middle of a 50 um ring is 24 um from it
 sides = [(0, 0, 50, 1), (0, 49, 50, 50), (0, 1, 1, 49), (49, 1, 50, 49)]
 ring = [(ACTIV, *side) for side in sides] + [(CONT, 0.42, 0.42, 0.58, 0.58)]
@@ -180,6 +184,11 @@ expect_violation("m1e_width_0p31", pair(METAL1, 0.31, 0.19, 5), "M1.e")
 expect_clean("m1e_run_0p9", pair(METAL1, 0.5, 0.2, 0.9))
 expect_clean("m1e_run_1p0", pair(METAL1, 0.5, 0.2, 1.0))
 expect_violation("m1e_run_1p1", pair(METAL1, 0.5, 0.2, 1.1), "M1.e")
+
+# lines offset along their length run side by side for 0.95 um only
+expect_clean("m1e_offset_run_0p95", BASE + [(METAL1, 0, 0, 0.5, 5), (METAL1, 0.7, 4.05, 0.9, 9.05)])
+expect_violation("m1e_offset_run_1p05",
+                 BASE + [(METAL1, 0, 0, 0.5, 5), (METAL1, 0.7, 3.95, 0.9, 8.95)], "M1.e")
 
 # the wide line on the right of the narrow one
 expect_violation("m1e_wide_right",
@@ -229,6 +238,13 @@ garbled = os.path.join(FOLDER, "garbled.gds")
 with open(garbled, "wb") as stream:
     stream.write(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
 expect_not_run("garbled_file", garbled)
+
+truncated = os.path.join(FOLDER, "truncated.gds")
+with open(draw("whole", pair(METAL1, 0.5, 0.22, 5)), "rb") as stream:
+    whole = stream.read()
+with open(truncated, "wb") as stream:
+    stream.write(whole[:len(whole) // 2])
+expect_not_run("truncated_file", truncated)
 
 expect_not_run("missing_cell", draw("missing_cell", pair(METAL1, 0.5, 0.22, 5)), cell="ea")
 expect_not_run("no_nplus", draw("no_nplus", [(METAL1, 0, 0, 1, 5), *tie(3, 0)]))
