@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 # make        synthesises the logic and runs the whole regulator at typical
 # make test   own tests, then signoff on every configuration in signoff/
+# make layout draws the blocks of mk/layout.mk under build/layout
 
 CONFIG  := signoff/tomtit_rail.toml
 TYPICAL := tt_3v3_27C
@@ -17,6 +18,7 @@ all: typical
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/layout_rules.mk
 
 #------------------------------------------------------------------------------
 # Whole circuit at typical
@@ -29,15 +31,17 @@ typical: build/sar_cal.spice
 #------------------------------------------------------------------------------
 test: test-own signoff
 
-test-own: build/sar_cal.spice
+test-own: build/sar_cal.spice layout
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_gate_stress.tcl
 	tclsh tests/test_cal.tcl
 	tclsh tests/test_power_up.tcl
 	$(MAKE) --no-print-directory test-netlist-pins
 	$(MAKE) --no-print-directory logic-sim
+	$(MAKE) --no-print-directory layout-rules-test
+	$(MAKE) --no-print-directory layout-rules
 
-signoff: build/sar_cal.spice
+signoff: build/sar_cal.spice layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \

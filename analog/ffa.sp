@@ -7,10 +7,19 @@
 .subckt ffa vin vss bias iff cal_h
 
 * bias diode, 5 uA in
-xmd bias bias vss vss sg13_hv_nmos w=16u l=2u ng=4
+* Eight 2 um fingers, drawn about the transconductor's one finger.
+xmd bias bias vss vss sg13_hv_nmos w=16u l=2u ng=8
 
-* AC coupling from VIN, 10 pF
-xcc vin ng cap_cmim w=82u l=82u
+* AC coupling from VIN, 10 pF in nine units
+xcc0 vin ng cap_cmim w=27.3u l=27.3u
+xcc1 vin ng cap_cmim w=27.3u l=27.3u
+xcc2 vin ng cap_cmim w=27.3u l=27.3u
+xcc3 vin ng cap_cmim w=27.3u l=27.3u
+xcc4 vin ng cap_cmim w=27.3u l=27.3u
+xcc5 vin ng cap_cmim w=27.3u l=27.3u
+xcc6 vin ng cap_cmim w=27.3u l=27.3u
+xcc7 vin ng cap_cmim w=27.3u l=27.3u
+xcc8 vin ng cap_cmim w=27.3u l=27.3u
 
 * gate bias resistor, 5 MOhm in ten segments
 * The high-pass corner with the 10 pF is about 3 kHz. A pseudo-resistor
@@ -36,7 +45,7 @@ xsw ng cal_h bias vss sg13_hv_nmos w=1u l=0.6u ng=1
 * transconductor, 1:8 of the diode
 xmf nf ng vss vss sg13_hv_nmos w=2u l=2u ng=1
 
-* PMOS mirror into PG
-xmpd nf nf  vin vin sg13_hv_pmos w=4u l=2u ng=1
-xmpo iff nf vin vin sg13_hv_pmos w=4u l=2u ng=1
+* PMOS mirror into PG, two 2 um fingers each, drawn ABBA
+xmpd nf nf  vin vin sg13_hv_pmos w=4u l=2u ng=2
+xmpo iff nf vin vin sg13_hv_pmos w=4u l=2u ng=2
 .ends ffa

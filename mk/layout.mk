@@ -4,15 +4,16 @@
 # Each layout/BLOCK.tcl runs in build/layout and writes BLOCK.mag and
 # BLOCK_magic.gds there. The GDS then gets the layers that Magic leaves out.
 
-DRAWN   :=
+DRAWN   := ffa
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl scripts/gds_fixup.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/gds_fixup.py
 	@mkdir -p build/layout
+	rm -f build/layout/$*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl < /dev/null > $*_magic.log 2>&1 \
 	    || { tail -20 $*_magic.log; exit 1; }

@@ -2,7 +2,7 @@
 # layout_rules.mk  own LU.b and wide-metal spacing checks
 #------------------------------------------------------------------------------
 KLAYOUT       ?= klayout
-LAYOUT_BLOCKS := ea trim_dac ffa sum_drv
+LAYOUT_BLOCKS  = $(DRAWN)
 LAYOUT_RULES  := $(addprefix layout-rules-,$(LAYOUT_BLOCKS))
 
 .PHONY: layout-rules layout-rules-test $(LAYOUT_RULES)
