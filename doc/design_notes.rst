@@ -555,3 +555,30 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    With those changes cal at ss_2v7_m40C converges by Newton iteration
    at every point (0.74 mV, code error 0), and psr and loop at the three
    corners show no stepping (signoff sim cal, psr, loop).
+
+10. Layout
+==========
+
+10.1 Serpentine rppd extracted as a short
+   The kit's Magic generator drew the FFA's gate resistor as one snake
+   of eight bars (``snake 1``), and Magic extracted it as one device
+   with both ends on the same net (trial extraction of a single
+   generated cell). The resistors are now straight bars joined head to
+   head by Metal1 straps, which LVS merges into the schematic's series
+   segments.
+10.2 Stale cell reloaded by the layout script
+   A second ``make build/layout/ffa.gds`` wrote a GDS without the
+   resistor, because ``load ffa`` read the previous run's ffa.mag, whose
+   generated subcells had never been written. The make rule now deletes
+   the block's .mag first, and the script writes every cell with
+   ``writeall force``.
+10.3 Ports not made inside a procedure
+   Magic's ``port make`` failed with an empty message when called from a
+   Tcl procedure, and the labels stayed plain text. It is called at the
+   global level through ``uplevel #0``.
+10.4 Thick oxide beside the NMOS row's tap ring
+   The kit's deck found TGO.b (0.27 um from ThickGateOx to thin-oxide
+   Activ) between the hv transistors and the lv tap ring 0.43 um above
+   their poly (signoff run ffa). The ring was moved 0.3 um further out.
+   Its via stack then left a 0.1 um Metal2 notch (M2.b), closed by
+   drawing the stack's Metal2 as wide as its pads.
