@@ -38,53 +38,64 @@ set num_threads=1
 option method=gear reltol=1e-4
 save vfa#branch vfb#branch vaon
 
-* difference fold_a - fold_b at each code, in nA
+* fold currents at each code, in nA
+* Each op opens a new plot, so the loop keeps its state in shell variables.
+op
 let hi = v(vaon)
-let diff = vector(32)
-let total = vector(32)
-let code = 0
-while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alter vt4 dc = $&b4*$&hi
-  alter vt3 dc = $&b3*$&hi
-  alter vt2 dc = $&b2*$&hi
-  alter vt1 dc = $&b1*$&hi
-  alter vt0 dc = $&b0*$&hi
+set hi = "$&hi"
+set fold_a = ""
+set fold_b = ""
+set code = 0
+while $code < 32
+  let b4 = floor($code/16)
+  let b3 = floor($code/8) - 2*floor($code/16)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b0 = $code - 2*floor($code/2)
+  let v4 = b4*$hi
+  let v3 = b3*$hi
+  let v2 = b2*$hi
+  let v1 = b1*$hi
+  let v0 = b0*$hi
+  alter vt4 dc = $&v4
+  alter vt3 dc = $&v3
+  alter vt2 dc = $&v2
+  alter vt1 dc = $&v1
+  alter vt0 dc = $&v0
   op
-  let ia = -i(vfa)
-  let ib = -i(vfb)
-  let diff[code] = 1e9*(ia - ib)
-  let total[code] = 1e9*(ia + ib)
-  let code = code + 1
+  let ia = -1e9*i(vfa)
+  let ib = -1e9*i(vfb)
+  set fold_a = "$fold_a $&ia"
+  set fold_b = "$fold_b $&ib"
+  let next = $code + 1
+  set code = "$&next"
 end
+* compose reads a list with a minus sign as one expression, so the two
+* fold currents, both positive, are kept apart until here.
+compose ia values $fold_a
+compose ib values $fold_b
+let diff = ia - ib
+let total = ia + ib
 
 * steps against the mean step
 let mean_step = (diff[31] - diff[0])/31
-let step_min = 1e9
-let step_max = -1e9
+let step = vector(31)
 let code = 1
 while code < 32
-  let step = diff[code] - diff[code - 1]
-  if step < step_min
-    let step_min = step
-  end
-  if step > step_max
-    let step_max = step
-  end
+  let step[code - 1] = (diff[code] - diff[code - 1])/mean_step
   let code = code + 1
 end
-let dnl_max_lsb = max(abs(step_max/mean_step - 1), abs(step_min/mean_step - 1))
+let step_min_lsb = vecmin(step)
+let step_max_lsb = vecmax(step)
+let dnl_max_lsb = vecmax(abs(step - 1))
 let unit_na = mean_step/2
 let full_scale_na = total[0]
-let total_spread = (max(total) - min(total))/mean(total)
+let total_spread = (vecmax(total) - vecmin(total))/mean(total)
 echo "unit_na = $&unit_na"
 echo "full_scale_na = $&full_scale_na"
 echo "total_spread = $&total_spread"
-echo "step_min_lsb = $&step_min/$&mean_step"
+echo "step_min_lsb = $&step_min_lsb"
+echo "step_max_lsb = $&step_max_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 .endc
 .end

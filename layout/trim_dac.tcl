@@ -185,12 +185,20 @@ for {set bit 0} {$bit < 5} {incr bit} {
     set x [expr {$slice_x0 + $bit * $slice_pitch}]
     set y $switch_y
     set w [expr {$bit == 4 ? 1.0 : 0.5}]
-    set gate_top [expr {$y + $w / 2.0 + 0.075}]
+    set gate_top [expr {$y + $w / 2.0 + 0.215}]
+    set gate_bottom [expr {$y - $w / 2.0 - 0.215}]
 
-    place sg13_lv_nmos xs${bit}a $x $y w $w l 0.13 nf 1 m 1 guard 0
-    place sg13_lv_nmos xs${bit}b [expr {$x + 2.0}] $y w $w l 0.13 nf 1 m 1 guard 0
-    place sg13_lv_nmos xi${bit}n $x [expr {$y + 3.0}] w 0.3 l 0.13 nf 1 m 1 guard 0
-    place sg13_lv_pmos xi${bit}p $x [expr {$y + 6.0}] w 0.5 l 0.13 nf 1 m 1 guard 1
+    # Gate contacts 0.14 um further out than the generator's default, whose
+    # metal2 pads sit 0.12 um from the drain and source pads (M2.b).
+    set lv {l 0.13 nf 1 m 1 gate_to_polycont 0.36}
+    place sg13_lv_nmos xs${bit}a $x $y w $w guard 0 {*}$lv
+    place sg13_lv_nmos xs${bit}b [expr {$x + 2.0}] $y w $w guard 0 {*}$lv
+    place sg13_lv_nmos xi${bit}n $x [expr {$y + 3.0}] w 0.3 guard 0 {*}$lv
+    place sg13_lv_pmos xi${bit}p $x [expr {$y + 6.0}] w 0.5 guard 1 {*}$lv
+
+    # unused gate pads, lengthened to the minimum area
+    vwire metal2 $x [expr {$gate_bottom - 0.75}] $gate_bottom 0.2
+    vwire metal2 [expr {$x + 2.0}] [expr {$gate_bottom - 0.75}] $gate_bottom 0.2
 
     # unit current in
     hwire metal2 [expr {$x + 0.155}] [expr {$x + 1.845}] $y 0.2
@@ -208,23 +216,26 @@ for {set bit 0} {$bit < 5} {incr bit} {
     via 2 [expr {$x + 2.78}] $fold_b_y 0.3
 
     # trim input, through the gates
-    vwire metal2 $x $gate_top [expr {$y + 3.0 - 0.225}] 0.2
-    vwire metal2 $x [expr {$y + 3.225}] [expr {$y + 6.0 - 0.325}] 0.2
-    vwire metal2 $x [expr {$y + 6.325}] $pin_top 0.2
+    vwire metal2 $x $gate_top [expr {$y + 3.0 - 0.365}] 0.2
+    vwire metal2 $x [expr {$y + 3.365}] [expr {$y + 6.0 - 0.465}] 0.2
+    vwire metal2 $x [expr {$y + 6.465}] $pin_top 0.2
     pin trim$bit metal2 [expr {$x - 0.1}] [expr {$pin_top - 0.4}] [expr {$x + 0.1}] $pin_top
 
     # complement to the fold_b switch
     hwire metal2 [expr {$x + 0.155}] [expr {$x + 1.1}] [expr {$y + 3.0}] 0.2
     hwire metal2 [expr {$x + 0.155}] [expr {$x + 1.1}] [expr {$y + 6.0}] 0.2
-    vwire metal2 [expr {$x + 1.0}] [expr {$y + 0.9}] [expr {$y + 6.1}] 0.2
-    hwire metal2 [expr {$x + 0.9}] [expr {$x + 2.1}] [expr {$y + 1.0}] 0.2
-    vwire metal2 [expr {$x + 2.0}] $gate_top [expr {$y + 1.1}] 0.2
+    vwire metal2 [expr {$x + 1.0}] [expr {$y + 1.3}] [expr {$y + 6.1}] 0.2
+    hwire metal2 [expr {$x + 0.9}] [expr {$x + 2.1}] [expr {$y + 1.4}] 0.2
+    vwire metal2 [expr {$x + 2.0}] $gate_top [expr {$y + 1.5}] 0.2
+    rect metal1 [expr {$x + 0.105}] [expr {$y + 2.895}] [expr {$x + 0.6}] [expr {$y + 3.105}]
 
     # inverter supplies
     rect metal1 [expr {$x - 1.6}] [expr {$y + 2.9}] [expr {$x - 0.3}] [expr {$y + 3.1}]
     vwire metal1 [expr {$x - 1.45}] [expr {$array_y - 0.9}] [expr {$y + 3.1}] 0.3
     rect metal1 [expr {$x - 0.845}] [expr {$y + 5.85}] [expr {$x - 0.3}] [expr {$y + 6.15}]
-    rect metal1 [expr {$x - 0.6}] [expr {$y + 6.76}] [expr {$x - 0.3}] [expr {$vaon_y + 0.15}]
+    rect metal1 [expr {$x - 0.6}] [expr {$y + 6.9}] [expr {$x - 0.3}] [expr {$vaon_y + 0.15}]
+    hwire metal2 [expr {$x - 0.9}] [expr {$x - 0.155}] [expr {$y + 3.0}] 0.2
+    hwire metal2 [expr {$x - 0.9}] [expr {$x - 0.155}] [expr {$y + 6.0}] 0.2
 }
 hwire metal1 [expr {$slice_x0 - 1.0}] [expr {$slice_x0 + 4 * $slice_pitch + 1.0}] $vaon_y 0.3
 pin vaon metal1 [expr {$slice_x0 - 1.0}] [expr {$vaon_y - 0.15}] [expr {$slice_x0 - 0.6}] [expr {$vaon_y + 0.15}]
@@ -242,6 +253,7 @@ hwire metal2 [expr {$x + 0.39}] [expr {$x + 1.42}] $y 0.2
 vwire metal2 [expr {$x + 1.3}] [expr {$fold_b_y - 0.15}] [expr {$y + 0.1}] 0.24
 via 2 [expr {$x + 1.3}] $fold_b_y 0.3
 vwire metal2 $x [expr {$y + 0.325}] $pin_top 0.2
+rect metal2 [expr {$x - 0.19}] [expr {$y - 1.0}] [expr {$x + 0.19}] [expr {$y - 0.325}]
 pin cal_h metal2 [expr {$x - 0.1}] [expr {$pin_top - 0.4}] [expr {$x + 0.1}] $pin_top
 
 # folds and buses
@@ -318,14 +330,15 @@ set bar_y {5.21 4.23 3.25 2.27}
 rect metal2 [expr {$rppd_left - 0.185}] [expr {[lindex $bar_y 1] - 0.18}] [expr {$rppd_left + 0.185}] [expr {[lindex $bar_y 0] + 0.18}]
 rect metal2 [expr {$rppd_right - 0.185}] [expr {[lindex $bar_y 2] - 0.18}] [expr {$rppd_right + 0.185}] [expr {[lindex $bar_y 1] + 0.18}]
 rect metal2 [expr {$rppd_left - 0.185}] [expr {[lindex $bar_y 3] - 0.18}] [expr {$rppd_left + 0.185}] [expr {[lindex $bar_y 2] + 0.18}]
-# last bar to the guard ring (vss)
+# last bar to the guard ring (vss), its pad to the minimum area
+rect metal2 [expr {$rppd_right - 0.185}] [expr {[lindex $bar_y 3] - 0.18}] [expr {$rppd_right + 0.3}] [expr {[lindex $bar_y 3] + 0.18}]
 rect metal1 328.6 [expr {[lindex $bar_y 3] - 0.15}] 329.52 [expr {[lindex $bar_y 3] + 0.15}]
 # guard ring to the array rail
 vwire metal1 [expr {$rail_x1 + 0.15}] 5.94 [expr {$array_y - 0.5}] 0.3
 
 # vr from the first bar to xmb
-via 2 $rppd_right [lindex $bar_y 0] 0.3
-via 3 $rppd_right [lindex $bar_y 0] 0.3
+via 2 $rppd_right [lindex $bar_y 0]
+via 3 $rppd_right [lindex $bar_y 0]
 vwire metal4 $rppd_right [lindex $bar_y 0] 8.0 0.3
 hwire metal4 [expr {254.0 + 1.19}] $rppd_right 8.0 0.3
 vwire metal4 [expr {254.0 + 1.19}] 8.0 [expr {$mos_y - 0.85}] 0.3
