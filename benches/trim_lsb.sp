@@ -36,7 +36,12 @@ rt0 t0_s trim0 1k
 *------------------------------------------------------------------------------
 xbias vin 0 en_h ib_ea ib_dac ib_ffa ib_sum ib_ss bias_ok_h bias
 xea   vin 0 vref vfb ss eo eo_s mir fold_a fold_b ib_ea cal_h cal_hb eq_h eq_hb ea
-xdac  vin vaon 0 fold_a fold_b ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
+xdac  vin vaon 0 fold_a_dac fold_b_dac ib_dac cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
+
+* Ammeters for the unit current. The DAC is drawn, so its devices are
+* renumbered in the extracted netlist and cannot be probed by name.
+vmfa fold_a fold_a_dac 0
+vmfb fold_b fold_b_dac 0
 
 * unused bias outputs, each into an NMOS diode
 xlffa ib_ffa ib_ffa 0 0 sg13_hv_nmos w=2u l=2u ng=1
@@ -75,12 +80,13 @@ rvfb vfb_src vfb 1k
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vfb vref eo mir vaon
+save vfb vref eo mir vaon vmfa#branch vmfb#branch
 
 * mid-scale (16)
 op
 let offset_mid = v(vfb) - v(vref)
-let i_unit     = @n.xdac.xu0_0.nsg13_hv_nmos[ids]
+* 31 units share the folds while cal_h is low
+let i_unit     = (i(vmfa) + i(vmfb))/31
 let gm_pair    = @n.xea.xm1.nsg13_hv_pmos[gm]
 set offset_mid = "$&offset_mid"
 set i_unit     = "$&i_unit"
