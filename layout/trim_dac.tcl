@@ -58,7 +58,7 @@ proc pin {name layer x1 y1 x2 y2} {
 #------------------------------------------------------------------------------
 # Floorplan
 #------------------------------------------------------------------------------
-# unit array: 6 x 18 places, the outer ring dummies
+# unit array: 10 x 10 places, the outer ring dummies
 set array_x      4.0
 set array_y      17.0
 set column_pitch 19.0
@@ -70,13 +70,13 @@ set bus_y0   14.6
 set bus_step 0.7
 
 # switches and inverters, one slice a bit
-set slice_x0    126.0
+set slice_x0    204.0
 set slice_pitch 8.0
 set switch_y    21.0
 set fold_a_y    19.0
 set fold_b_y    18.2
 set vaon_y      29.15
-set pin_top     54.0
+set pin_top     37.0
 
 proc unit_x {column} { return [expr {$::array_x + $column * $::column_pitch + 6.84}] }
 proc unit_y {row}    { return [expr {$::array_y + $row * $::row_pitch + 0.62}] }
@@ -91,32 +91,24 @@ proc track_x {column net} {
 # Each bit's units sit point-symmetric about the centre (bit 0 pairs with
 # the half-code unit). Rows from the top, d the reference diode, x a dummy.
 set unit_map {
-    xd4d
-    d4d3
-    3d4d
-    d4d2
-    2d4d
-    d4d3
-    3d4d
-    04d1
-    1d4h
-    d4d3
-    3d4d
-    d4d2
-    2d4d
-    d4d3
-    3d4d
-    d4dx
+    2d4d3d4x
+    d4d3d4d1
+    2d4d3d4d
+    d4d3h4dd
+    dd403d4d
+    d4d3d4d2
+    1d4d3d4d
+    x4d3d4d2
 }
 set net_of {0 d0 1 d1 2 d2 3 d3 4 d4 h dh d nd}
 
-for {set column 0} {$column < 6} {incr column} {
-    for {set row 0} {$row < 18} {incr row} {
+for {set column 0} {$column < 10} {incr column} {
+    for {set row 0} {$row < 10} {incr row} {
         set x [unit_x $column]
         set y [unit_y $row]
         set code x
-        if {$column >= 1 && $column <= 4 && $row >= 1 && $row <= 16} {
-            set code [string index [lindex $unit_map [expr {16 - $row}]] [expr {$column - 1}]]
+        if {$column >= 1 && $column <= 8 && $row >= 1 && $row <= 8} {
+            set code [string index [lindex $unit_map [expr {8 - $row}]] [expr {$column - 1}]]
         }
         place sg13_hv_nmos u_${column}_$row $x $y w 0.5 l 13 nf 1 m 1 guard 0 \
             viasrc 0 viadrn 0 viagate 0
@@ -138,20 +130,20 @@ for {set column 0} {$column < 6} {incr column} {
 
     # source strap
     set x [unit_x $column]
-    vwire metal1 [expr {$x - 7.75}] [expr {$array_y - 0.9}] [expr {[unit_y 17] + 1.52}] 0.3
+    vwire metal1 [expr {$x - 7.75}] [expr {$array_y - 0.9}] [expr {[unit_y 9] + 1.52}] 0.3
 
-    if {$column >= 1 && $column <= 4} {
+    if {$column >= 1 && $column <= 8} {
         # gate bar over the column's units, short of its dummies
         set rows {}
-        for {set row 1} {$row <= 16} {incr row} {
-            if {[string index [lindex $unit_map [expr {16 - $row}]] [expr {$column - 1}]] ne "x"} {
+        for {set row 1} {$row <= 8} {incr row} {
+            if {[string index [lindex $unit_map [expr {8 - $row}]] [expr {$column - 1}]] ne "x"} {
                 lappend rows $row
             }
         }
         vwire metal1 $x [expr {[unit_y [lindex $rows 0]] - 0.575}] [expr {[unit_y [lindex $rows end]] + 0.575}] 0.3
 
-        # tied to the diode's track between rows 8 and 9
-        set link_y [expr {[unit_y 8] + 1.0}]
+        # tied to the diode's track between rows 4 and 5
+        set link_y [expr {[unit_y 4] + 1.0}]
         set tx [track_x $column nd]
         rect metal1 [expr {$x - 0.15}] [expr {$link_y - 0.13}] [expr {$tx + 0.15}] [expr {$link_y + 0.13}]
         rect via1 [expr {$tx - 0.1}] [expr {$link_y - 0.1}] [expr {$tx + 0.1}] [expr {$link_y + 0.1}]
@@ -159,7 +151,7 @@ for {set column 0} {$column < 6} {incr column} {
         # tracks down to the buses
         foreach net $bus_nets {
             set tx [track_x $column $net]
-            vwire metal2 $tx [expr {[bus_y $net] - 0.15}] [expr {[unit_y 16] + 0.2}] 0.24
+            vwire metal2 $tx [expr {[bus_y $net] - 0.15}] [expr {[unit_y 8] + 0.2}] 0.24
             rect via2 [expr {$tx - 0.1}] [expr {[bus_y $net] - 0.1}] [expr {$tx + 0.1}] [expr {[bus_y $net] + 0.1}]
         }
     }
@@ -167,18 +159,18 @@ for {set column 0} {$column < 6} {incr column} {
 
 # substrate rails above and below the array
 set rail_x1 [expr {[unit_x 0] - 8.2}]
-set rail_x2 [expr {[unit_x 5] + 7.0}]
+set rail_x2 [expr {[unit_x 9] + 7.0}]
 box $rail_x1 [expr {$array_y - 0.9}] $rail_x2 [expr {$array_y - 0.5}]
 sg13g2::hvsubconn_draw
-box $rail_x1 [expr {[unit_y 17] + 1.12}] $rail_x2 [expr {[unit_y 17] + 1.52}]
+box $rail_x1 [expr {[unit_y 9] + 1.12}] $rail_x2 [expr {[unit_y 9] + 1.52}]
 sg13g2::hvsubconn_draw
 
 #------------------------------------------------------------------------------
 # Switches and inverters
 #------------------------------------------------------------------------------
-# vss rail under the slices
-hwire metal1 $rail_x2 303.0 [expr {$array_y - 0.7}] 0.4
-box [expr {$slice_x0 - 3.0}] [expr {$array_y - 0.85}] [expr {$slice_x0 + 5 * $slice_pitch + 3.0}] [expr {$array_y - 0.55}]
+# vss rail under the slices and the reference
+hwire metal1 $rail_x2 327.0 [expr {$array_y - 0.7}] 0.4
+box [expr {$slice_x0 - 3.0}] [expr {$array_y - 0.85}] 292.0 [expr {$array_y - 0.55}]
 sg13g2::subconn_draw
 
 for {set bit 0} {$bit < 5} {incr bit} {
@@ -273,7 +265,7 @@ hwire metal3 $bus_x1 [expr {$x - 1.0}] [bus_y dh] 0.3
 # Reference: pnp bank, level shift, rppd, PMOS mirror
 #------------------------------------------------------------------------------
 # pnp bank, 4 x 2, emitters on one metal2 grid
-set pnp_x0 262.0
+set pnp_x0 296.6
 set pnp_y0 22.0
 for {set i 0} {$i < 4} {incr i} {
     for {set j 0} {$j < 2} {incr j} {
@@ -294,11 +286,13 @@ foreach i {1 2} {
 }
 
 # level shift xma (4 x 5/2, diode) and xmb (4/2)
-set mos_y 43.0
+set mos_y  21.0
+set xmb_x  260.0
+set xma_x0 266.0
 set bias_y [expr {$mos_y + 3.6}]
 set ve_y   [expr {$mos_y - 3.6}]
 for {set k 0} {$k < 4} {incr k} {
-    set x [expr {262.0 + 4.0 * $k}]
+    set x [expr {$xma_x0 + 4.0 * $k}]
     place sg13_hv_nmos xma$k $x $mos_y w 5 l 2 nf 1 m 1 guard 0
     via 2 [expr {$x - 1.19}] [expr {$mos_y + 1.8}] 0.3
     vwire metal3 [expr {$x - 1.19}] [expr {$mos_y + 1.65}] [expr {$bias_y + 0.15}] 0.3
@@ -307,15 +301,18 @@ for {set k 0} {$k < 4} {incr k} {
     via 2 [expr {$x + 1.19}] [expr {$mos_y - 1.8}] 0.3
     vwire metal3 [expr {$x + 1.19}] [expr {$ve_y - 0.15}] [expr {$mos_y - 1.65}] 0.3
 }
-hwire metal3 [expr {262.0 + 1.04}] [expr {274.0 + 1.34}] $ve_y 0.3
-vwire metal3 [expr {$pnp_x0 + 8.6}] [expr {$pnp_y0 + 9.6 + 2.0}] [expr {$ve_y + 0.15}] 0.3
-via 2 [expr {$pnp_x0 + 8.6}] [expr {$pnp_y0 + 9.6 + 2.0}] 0.3
 
-set x 254.0
+# ve, under the bottom pnp row to its second emitter
+set x [expr {$pnp_x0 + 8.6}]
+hwire metal3 [expr {$xma_x0 + 1.04}] [expr {$x + 0.15}] $ve_y 0.3
+vwire metal3 $x $ve_y [expr {$pnp_y0 - 2.0}] 0.3
+via 2 $x [expr {$pnp_y0 - 2.0}] 0.3
+
+set x $xmb_x
 place sg13_hv_nmos xmb $x $mos_y w 4 l 2 nf 1 m 1 guard 0
 via 2 $x [expr {$mos_y + 2.22}] 0.3
 vwire metal3 $x [expr {$mos_y + 2.07}] [expr {$bias_y + 0.15}] 0.3
-hwire metal3 [expr {$x - 0.15}] [expr {274.0 + 0.15}] $bias_y 0.3
+hwire metal3 [expr {$x - 0.15}] [expr {$xma_x0 + 12.15}] $bias_y 0.3
 pin bias metal3 [expr {$x - 0.15}] [expr {$bias_y - 0.15}] [expr {$x + 0.25}] [expr {$bias_y + 0.15}]
 via 2 [expr {$x - 1.19}] [expr {$mos_y + 1.0}]
 via 3 [expr {$x - 1.19}] [expr {$mos_y + 1.0}]
@@ -340,33 +337,35 @@ vwire metal1 [expr {$rail_x1 + 0.15}] 5.94 [expr {$array_y - 0.5}] 0.3
 via 2 $rppd_right [lindex $bar_y 0]
 via 3 $rppd_right [lindex $bar_y 0]
 vwire metal4 $rppd_right [lindex $bar_y 0] 8.0 0.3
-hwire metal4 [expr {254.0 + 1.19}] $rppd_right 8.0 0.3
-vwire metal4 [expr {254.0 + 1.19}] 8.0 [expr {$mos_y - 0.85}] 0.3
+hwire metal4 [expr {$xmb_x + 1.19}] $rppd_right 8.0 0.3
+vwire metal4 [expr {$xmb_x + 1.19}] 8.0 [expr {$mos_y - 0.85}] 0.3
 
 # PMOS mirror, 2:1
-set pmos_y 51.0
-set x 250.0
-place sg13_hv_pmos xmpd $x $pmos_y w 4 l 8 nf 1 m 1 guard 1
-rect metal1 [expr {$x + 4.04}] [expr {$pmos_y - 0.5}] [expr {$x + 4.78}] [expr {$pmos_y + 0.5}]
-set x 262.5
-place sg13_hv_pmos xmpm $x $pmos_y w 2 l 8 nf 1 m 1 guard 1
-rect metal1 [expr {$x + 4.04}] [expr {$pmos_y - 0.5}] [expr {$x + 4.78}] [expr {$pmos_y + 0.5}]
-hwire metal1 254.62 257.88 $pmos_y 0.3
-pin vin metal1 254.9 [expr {$pmos_y - 0.15}] 255.3 [expr {$pmos_y + 0.15}]
+set pmos_y 31.0
+set xmpd_x 258.0
+set xmpm_x 270.5
+place sg13_hv_pmos xmpd $xmpd_x $pmos_y w 4 l 8 nf 1 m 1 guard 1
+place sg13_hv_pmos xmpm $xmpm_x $pmos_y w 2 l 8 nf 1 m 1 guard 1
+foreach x [list $xmpd_x $xmpm_x] {
+    # source to the n-well ring
+    rect metal1 [expr {$x + 4.04}] [expr {$pmos_y - 0.5}] [expr {$x + 4.78}] [expr {$pmos_y + 0.5}]
+}
+hwire metal1 [expr {$xmpd_x + 4.62}] [expr {$xmpm_x - 4.62}] $pmos_y 0.3
+pin vin metal1 [expr {$xmpd_x + 4.9}] [expr {$pmos_y - 0.15}] [expr {$xmpd_x + 5.3}] [expr {$pmos_y + 0.15}]
 
 # pd: xmpd drain and gate, xmpm gate, xmb drain
 set pd_y [expr {$pmos_y - 1.5}]
-via 2 [expr {250.0 - 4.19}] $pd_y 0.3
-hwire metal3 [expr {250.0 - 4.34}] [expr {262.5 + 0.15}] $pd_y 0.3
-via 2 250.0 [expr {$pmos_y + 2.22}] 0.3
-vwire metal3 250.0 $pd_y [expr {$pmos_y + 2.22}] 0.3
-via 2 262.5 [expr {$pmos_y + 1.22}] 0.3
-vwire metal3 262.5 $pd_y [expr {$pmos_y + 1.22}] 0.3
-vwire metal4 [expr {254.0 - 1.19}] [expr {$mos_y + 0.85}] [expr {$pd_y + 0.15}] 0.3
-via 3 [expr {254.0 - 1.19}] $pd_y
+via 2 [expr {$xmpd_x - 4.19}] $pd_y 0.3
+hwire metal3 [expr {$xmpd_x - 4.34}] [expr {$xmpm_x + 0.15}] $pd_y 0.3
+via 2 $xmpd_x [expr {$pmos_y + 2.22}] 0.3
+vwire metal3 $xmpd_x $pd_y [expr {$pmos_y + 2.22}] 0.3
+via 2 $xmpm_x [expr {$pmos_y + 1.22}] 0.3
+vwire metal3 $xmpm_x $pd_y [expr {$pmos_y + 1.22}] 0.3
+vwire metal4 [expr {$xmb_x - 1.19}] [expr {$mos_y + 0.85}] [expr {$pd_y + 0.15}] 0.3
+via 3 [expr {$xmb_x - 1.19}] $pd_y
 
 # nd: xmpm drain down to the bus
-set x [expr {262.5 - 4.19}]
+set x [expr {$xmpm_x - 4.19}]
 via 2 $x $pmos_y
 via 3 $x $pmos_y
 vwire metal4 $x [expr {[bus_y nd] - 0.15}] [expr {$pmos_y + 0.15}] 0.3
