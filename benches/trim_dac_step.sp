@@ -31,6 +31,14 @@ rt0 t0_s trim0 1k
 xdac vin vaon 0 fold_a fold_b bias cal_h trim4 trim3 trim2 trim1 trim0 trim_dac
 
 *------------------------------------------------------------------------------
+* First guess
+*------------------------------------------------------------------------------
+* The reference loop (pnp, rppd, PMOS mirror, diode) needed gmin stepping at
+* every point from ngspice's own guess.
+.nodeset v(bias)=1.5 v(xdac.ve)=0.65 v(xdac.vr)=0.65 v(xdac.nd)=0.65
+.nodeset v(xdac.pd)={vdd-1.05}
+
+*------------------------------------------------------------------------------
 * Control
 *------------------------------------------------------------------------------
 .control
