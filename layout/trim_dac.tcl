@@ -321,6 +321,8 @@ via 3 [expr {$x + 1.19}] [expr {$mos_y - 1.0}]
 
 # rppd, four bars joined in series, both ends on the right
 place rppd xr 165.95 3.74 w 0.5 l 325 nx 4 snake 0 bar 0 rotate 90
+
+# terminal pads of the rotated cell, bar 0 on top
 set rppd_left  3.17
 set rppd_right 328.73
 set bar_y {5.21 4.23 3.25 2.27}
@@ -329,7 +331,7 @@ rect metal2 [expr {$rppd_right - 0.185}] [expr {[lindex $bar_y 2] - 0.18}] [expr
 rect metal2 [expr {$rppd_left - 0.185}] [expr {[lindex $bar_y 3] - 0.18}] [expr {$rppd_left + 0.185}] [expr {[lindex $bar_y 2] + 0.18}]
 # last bar to the guard ring (vss), its pad to the minimum area
 rect metal2 [expr {$rppd_right - 0.185}] [expr {[lindex $bar_y 3] - 0.18}] [expr {$rppd_right + 0.3}] [expr {[lindex $bar_y 3] + 0.18}]
-rect metal1 328.6 [expr {[lindex $bar_y 3] - 0.15}] 329.52 [expr {[lindex $bar_y 3] + 0.15}]
+rect metal1 [expr {$rppd_right - 0.13}] [expr {[lindex $bar_y 3] - 0.15}] [expr {$rppd_right + 0.79}] [expr {[lindex $bar_y 3] + 0.15}]
 # guard ring to the array rail
 vwire metal1 [expr {$rail_x1 + 0.15}] 5.94 [expr {$array_y - 0.5}] 0.3
 
