@@ -8,6 +8,8 @@
 # Metal5 trunks at the right edge. No line is wider than 0.3 um, so the
 # wide-line spacing rules never apply.
 
+# A stale ea.mag would be loaded and painted over.
+file delete -force ea.mag
 load ea -silent
 units microns
 snap internal
@@ -68,7 +70,8 @@ proc row {x y segments} {
     set top $y
     set row_terminals_start [llength $::terminals]
     foreach segment $segments {
-        lassign $segment body fingers
+        lassign $segment body fingers isolated
+        if {$isolated ne ""} { set x [expr {$x + 4.0}] }
         set x0 $x
         set segment_top $y
         foreach finger $fingers {
@@ -101,7 +104,20 @@ proc row {x y segments} {
         }
         paint_box m1 [expr {$x0 - 1.0}] [expr {$y - 0.1}] $x0 [expr {$y + 0.4}]
         terminal $body [expr {$x0 - 0.7}] [expr {$y + 0.15}] tap
-        set x [expr {$x1 + 5.0}]
+
+        # isolated p-well, its ring on the net named by isolated
+        if {$isolated ne ""} {
+            set left [expr {$x0 - 3.0}]
+            box $left [expr {$y - 2.0}] [expr {$x1 + 2.0}] \
+                [expr {$segment_top + 2.0}]
+            sg13g2::hvdeep_nwell_draw
+            set ring_x [expr {$left - 0.03}]
+            set ring_y [expr {$y + 0.15}]
+            paint_box m1 [expr {$ring_x - 0.25}] [expr {$ring_y - 0.25}] \
+                         [expr {$ring_x + 0.25}] [expr {$ring_y + 0.25}]
+            terminal $isolated $ring_x $ring_y tap
+        }
+        set x [expr {$x1 + ($isolated ne "" ? 9.0 : 5.0)}]
     }
     return [list [expr {$x - 5.0}] [expr {$top + 1.0}] $row_terminals_start]
 }
@@ -216,10 +232,10 @@ set mca  {n 5 1 eo bias fold_a}
 set mcb  {n 5 1 mir bias fold_b}
 set y [row_with_channel $rows_x $y [list [list vss [concat \
     [list $dn1 $mca $mcb $mca $mcb $dn1] \
-    [repeat 2 {n 5 1 nb bias nbs}] \
     [repeat 2 {n 5 0.6 eo cal_hb eo_s}] \
     [list {n 2 0.6 vfb cal_hb vfbi} {n 2 0.6 vref cal_h vfbi} \
-          {n 1 0.6 eo eq_h mir} {n 1 0.6 gis cal_hb vss}]]]]]
+          {n 1 0.6 eo eq_h mir} {n 1 0.6 gis cal_hb vss}]]] \
+    [list nbs [repeat 2 {n 5 1 nb bias nbs}] vin]]]
 
 set y [row_with_channel $rows_x $y [list [list vss \
     [list {n 0.5 150 mir idle vss}]]]]
