@@ -111,6 +111,18 @@ proc row {x y segments} {
             box $left [expr {$y - 2.0}] [expr {$x1 + 2.0}] \
                 [expr {$segment_top + 2.0}]
             sg13g2::hvdeep_nwell_draw
+
+            # widen the ring's upper side outwards, else its thick-oxide
+            # marker is 0.85 um wide where the rules want 0.86 um
+            set bx1 $left
+            set bx2 [expr {$x1 + 2.0}]
+            set by2 [expr {$segment_top + 2.0}]
+            set line [expr {$by2 + 0.03}]
+            paint_box hvnsd [expr {$bx1 - 0.185}] [expr {$line + 0.15}] \
+                            [expr {$bx2 + 0.185}] [expr {$line + 0.2}]
+            paint_box nwell [expr {$bx1 - 0.805}] [expr {$by2 + 0.8}] \
+                            [expr {$bx2 + 0.805}] [expr {$by2 + 0.88}]
+
             set ring_x [expr {$left - 0.03}]
             set ring_y [expr {$y + 0.15}]
             paint_box m1 [expr {$ring_x - 0.25}] [expr {$ring_y - 0.25}] \
@@ -141,9 +153,18 @@ proc channel {first base} {
         set x1 [expr {$x - $stub / 2.0}]
         set x2 [expr {$x + $stub / 2.0}]
         switch $kind {
-            column { set reach 0.2 }
-            gate   { set reach 0.1 }
-            pad    { set reach 0.1 }
+            column {
+                set reach 0.2
+                paint_box m2 $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.2}]
+            }
+            pad {
+                set reach 0.1
+                paint_box m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.5}]
+            }
+            gate {
+                set reach 0.1
+                paint_box m2 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.6}]
+            }
             tap {
                 set reach 0.15
                 paint_box via1 [expr {$x - 0.15}] [expr {$y - 0.15}] \
@@ -154,7 +175,7 @@ proc channel {first base} {
         }
         paint_box via2 $x1 [expr {$y - $reach}] $x2 [expr {$y + $reach}]
         set yc [expr {$base + $track_pitch * [lsearch $nets $net]}]
-        paint_box m3   $x1 [expr {$y - $reach}] $x2 [expr {$yc + 0.15}]
+        paint_box m3   $x1 [expr {$y - $reach - 0.05}] $x2 [expr {$yc + 0.15}]
         paint_box via3 $x1 [expr {$yc - 0.15}] $x2 [expr {$yc + 0.15}]
         lappend span($net) $x
     }
