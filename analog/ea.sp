@@ -75,8 +75,4 @@ xid1 id1  id1  vin vin sg13_hv_pmos w=0.5u l=40u ng=1
 xid2 idle idle id1 id1 sg13_hv_pmos w=0.5u l=40u ng=1
 xidn idle nb   vss vss sg13_hv_nmos w=4u   l=2u  ng=1   ; 1 uA copy holds idle low while the bias runs
 xmpk mir  idle vss vss sg13_hv_nmos w=0.5u l=150u ng=1  ; idle is held about 1 V below VIN by the diode pair
-
-* wire load estimates, remove once drawn
-xweo  eo  vss cparasitic c=50f
-xwmir mir vin cparasitic c=50f  ; routed over VIN's n-well
 .ends ea
