@@ -29,19 +29,20 @@ iload vout 0 50u                ; from_power_up.tcl runs 50u and 5m
 .control
 set num_threads=1
 save vin pg pgate vfb vfbe vout xcore.eo_s vpgv#branch vfbv#branch
+save xcore.eo xcore.fold_a xcore.xea.xp4
 
 op
 let head_eos  = v(vin) - v(xcore.eo_s)
-let margin_pc = abs(@n.xcore.xea.xmp6.nsg13_hv_pmos[vds]) - @n.xcore.xea.xmp6.nsg13_hv_pmos[vdss]
-let margin_nc = abs(@n.xcore.xea.xmca.nsg13_hv_nmos[vds]) - @n.xcore.xea.xmca.nsg13_hv_nmos[vdss]
+let vds_pc = v(xcore.xea.xp4) - v(xcore.eo)
+let vds_nc = v(xcore.eo) - v(xcore.fold_a)
 let margin_mc = @n.xcore.xsum.xmc0.nsg13_hv_nmos[vds] - @n.xcore.xsum.xmc0.nsg13_hv_nmos[vdss]
 let gm_rep = @n.xcore.xsum.xmr.nsg13_hv_pmos[gm]
 let c_pg = 10*@n.xcore.xpass.xm0.nsg13_hv_pmos[cgg] + @n.xcore.xsum.xmr.nsg13_hv_pmos[cgg] + 5*@n.xcore.xsum.xmk0.nsg13_hv_nmos[cjd] + 2*@n.xcore.xsum.xmib0.nsg13_hv_pmos[cjd] + 150e-15
 let pg_pole = gm_rep/(2*pi*c_pg)
 echo "pg_pole_{$load}_hz = $&pg_pole"
 echo "vin_minus_eos_{$load} = $&head_eos"
-echo "ea_pmos_cascode_vds_margin_{$load} = $&margin_pc"
-echo "ea_nmos_cascode_vds_margin_{$load} = $&margin_nc"
+echo "ea_pmos_cascode_vds_{$load} = $&vds_pc"
+echo "ea_nmos_cascode_vds_{$load} = $&vds_nc"
 echo "mc_vds_margin_{$load} = $&margin_mc"
 
 * PG probe

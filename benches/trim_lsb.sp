@@ -81,10 +81,8 @@ save vfb vref eo mir vaon
 op
 let offset_mid = v(vfb) - v(vref)
 let i_unit     = @n.xdac.xu0_0.nsg13_hv_nmos[ids]
-let gm_pair    = @n.xea.xm1.nsg13_hv_pmos[gm]
 set offset_mid = "$&offset_mid"
 set i_unit     = "$&i_unit"
-set gm_pair    = "$&gm_pair"
 
 * code 0
 alter vt4 dc = 0
@@ -120,16 +118,12 @@ let lsb_mv        = 1000*(offset_low - offset_high)/31
 let range_low_mv  = 1000*(offset_low - offset_mid)
 let range_high_mv = 1000*(offset_mid - offset_high)
 let unit_na       = 1e9*$i_unit
-let gm_pair_us    = 1e6*$gm_pair
-let unit_over_gm_mv = 1000*$i_unit/$gm_pair
 let mid_repeat_mv = 1000*abs(offset_again - offset_mid)
 let step_balance  = (range_high_mv/15)/(range_low_mv/16)
 echo "lsb_mv = $&lsb_mv"
 echo "range_low_mv = $&range_low_mv"
 echo "range_high_mv = $&range_high_mv"
 echo "unit_na = $&unit_na"
-echo "gm_pair_us = $&gm_pair_us"
-echo "unit_over_gm_mv = $&unit_over_gm_mv"
 echo "mid_repeat_mv = $&mid_repeat_mv"
 echo "step_balance = $&step_balance"
 .endc

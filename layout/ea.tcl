@@ -252,10 +252,10 @@ set dn1  {n 5 1 vss vss vss}
 set mca  {n 5 1 eo bias fold_a}
 set mcb  {n 5 1 mir bias fold_b}
 set y [row_with_channel $rows_x $y [list [list vss [concat \
-    [list $dn1 $mca $mcb $mca $mcb $dn1] \
+    [list $dn1 $mca $mcb $mca $mcb $dn1 {n 1 0.6 eo eq_h mir}] \
     [repeat 2 {n 5 0.6 eo cal_hb eo_s}] \
     [list {n 2 0.6 vfb cal_hb vfbi} {n 2 0.6 vref cal_h vfbi} \
-          {n 1 0.6 eo eq_h mir} {n 1 0.6 gis cal_hb vss}]]] \
+          {n 1 0.6 gis cal_hb vss}]]] \
     [list nbs [repeat 2 {n 5 1 nb bias nbs}] vin]]]
 
 set y [row_with_channel $rows_x $y [list [list vss \
@@ -286,10 +286,10 @@ set mp5 {p 4 1 gp mir xp3}
 set mp6 {p 4 1 eo mir xp4}
 set y [row_with_channel $rows_x $y [list [list vin [concat \
     [list $dp2 $mp3 $mp4 $mp3 $mp4 $dp2 $dp1 $mp5 $mp6 $mp5 $mp6 $dp1] \
+    [list {p 1 0.5 eo eq_hb mir} {p 0.5 4 mir cal_hb gis}] \
     [repeat 2 {p 5 2 pt pt vin}] \
     [repeat 4 {p 5 2 tail pt vin}] \
-    [list {p 1 0.5 eo eq_hb mir} {p 0.5 4 mir cal_hb gis} \
-          {p 0.5 40 id1 id1 vin}]]]]]
+    [list {p 0.5 40 id1 id1 vin}]]]]]
 
 set y [row_with_channel $rows_x $y [list \
     [list eo  [repeat 4 {p 5 0.5 eo gis eo_s}]] \
@@ -309,6 +309,11 @@ set ports {vin vss vref vfb ss eo eo_s mir fold_a fold_b bias cal_h cal_hb
 foreach entry $tracks {
     dict lappend channels [lindex $entry 0] $entry
 }
+# The mirror's gate nets carry VIN's ripple, and every femtofarad from them
+# to ground or to the NMOS bias costs rejection. Their terminals all lie at
+# the rows' left ends, so their trunks run there, short and away from the
+# other trunks.
+set left_nets {mir gp}
 set trunk_x [expr {[tcl::mathfunc::max {*}$row_ends] + 2.0}]
 set index 0
 dict for {net entries} $channels {
@@ -318,13 +323,17 @@ dict for {net entries} $channels {
                      [expr {$xb + 0.15}] [expr {$yc + 0.15}]
         continue
     }
-    set x [expr {$trunk_x + $trunk_pitch * $index}]
-    incr index
+    if {$net in $left_nets} {
+        set x [expr {$rows_x - 1.6 - $trunk_pitch * [lsearch $left_nets $net]}]
+    } else {
+        set x [expr {$trunk_x + $trunk_pitch * $index}]
+        incr index
+    }
     set ys {}
     foreach entry $entries {
         lassign $entry net yc xa xb
-        paint_box m4 [expr {$xa - 0.15}] [expr {$yc - 0.15}] \
-                     [expr {$x + 0.15}] [expr {$yc + 0.15}]
+        paint_box m4 [expr {min($xa, $x) - 0.15}] [expr {$yc - 0.15}] \
+                     [expr {max($xb, $x) + 0.15}] [expr {$yc + 0.15}]
         paint_box via4 [expr {$x - 0.15}] [expr {$yc - 0.15}] \
                        [expr {$x + 0.15}] [expr {$yc + 0.15}]
         lappend ys $yc
