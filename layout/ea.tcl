@@ -148,6 +148,14 @@ proc channel {first base} {
     }
     foreach net $nets { set span($net) {} }
 
+    # mirror gate tracks last, each between two VIN shields
+    set quiet [lmap net {gp mir} { expr {$net in $nets ? $net : [continue]} }]
+    if {[llength $quiet]} {
+        set nets [lmap net $nets { expr {$net in $quiet ? [continue] : $net} }]
+        foreach net $quiet { lappend nets shield $net }
+        lappend nets shield
+    }
+
     foreach t [lrange $::terminals $first end] {
         lassign $t net x y kind
         set x1 [expr {$x - $stub / 2.0}]
@@ -180,9 +188,18 @@ proc channel {first base} {
         lappend span($net) $x
     }
 
+    if {[llength $quiet]} {
+        set xs [lsort -real [concat {*}[lmap net $quiet { set span($net) }]]]
+        set span(shield) [list \
+            [expr {min([lindex $xs 0] - 1.0, $::rows_x - 2.6)}] \
+            [expr {[lindex $xs end] + 1.0}]]
+    }
+    set index 0
     foreach net $nets {
         set xs [lsort -real $span($net)]
-        set yc [expr {$base + $track_pitch * [lsearch $nets $net]}]
+        set yc [expr {$base + $track_pitch * $index}]
+        incr index
+        if {$net eq "shield"} { set net vin }
         lappend ::tracks [list $net $yc [lindex $xs 0] [lindex $xs end]]
     }
     return [expr {$base + $track_pitch * ([llength $nets] - 1) + 0.15}]
