@@ -327,10 +327,10 @@ foreach entry $tracks {
     dict lappend channels [lindex $entry 0] $entry
 }
 # The mirror's gate nets carry VIN's ripple, and every femtofarad from them
-# to ground or to the NMOS bias costs rejection. Their terminals all lie at
-# the rows' left ends, so their trunks run there, short and away from the
-# other trunks.
-set left_nets {mir gp}
+# to ground or to the NMOS bias costs rejection, as does eo's wiring. Their
+# terminals lie near the rows' left ends, so their trunks run there, short
+# and away from the other trunks. eo's stands clear of the mirror's.
+set left_trunks {mir -1.6 gp -2.4 eo -3.6}
 set trunk_x [expr {[tcl::mathfunc::max {*}$row_ends] + 2.0}]
 set index 0
 dict for {net entries} $channels {
@@ -340,8 +340,8 @@ dict for {net entries} $channels {
                      [expr {$xb + 0.15}] [expr {$yc + 0.15}]
         continue
     }
-    if {$net in $left_nets} {
-        set x [expr {$rows_x - 1.6 - $trunk_pitch * [lsearch $left_nets $net]}]
+    if {[dict exists $left_trunks $net]} {
+        set x [expr {$rows_x + [dict get $left_trunks $net]}]
     } else {
         set x [expr {$trunk_x + $trunk_pitch * $index}]
         incr index
