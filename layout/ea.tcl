@@ -1,12 +1,11 @@
 #------------------------------------------------------------------------------
 # ea.tcl  error amplifier layout, kit generators wired by coordinates
 #------------------------------------------------------------------------------
-# Every transistor is placed finger by finger (nf 1), so matched devices can
-# be interleaved in one row. Each row of fingers has a channel above it with
-# one Metal4 track a net. Every drain, source and gate rises on its own
-# Metal3 stub to its net's track, and nets that leave a channel run on
-# Metal5 trunks at the right edge. No line is wider than 0.3 um, so the
-# wide-line spacing rules never apply.
+# Transistors are placed finger by finger (nf 1), so matched devices can be
+# interleaved in one row. Above each row a channel holds one Metal4 track a
+# net, every drain, source and gate rises to its track on its own Metal3
+# stub, and nets that leave a channel run on Metal5 trunks at the block's
+# sides. No line is wider than 0.3 um, so the wide-line rules never apply.
 
 # A stale ea.mag would be loaded and painted over.
 file delete -force ea.mag
@@ -19,7 +18,6 @@ set finger_gap 0.5
 set track_pitch 0.7
 set trunk_pitch 0.8
 set stub 0.2
-set track 0.3
 
 #------------------------------------------------------------------------------
 # Helpers
