@@ -146,12 +146,14 @@ proc channel {first base} {
     }
     foreach net $nets { set span($net) {} }
 
-    # mirror gate tracks last, each between two VIN shields
+    # Mirror gate tracks come first, each between two VIN shields, so their
+    # stubs are short and pass no other net's.
     set quiet [lmap net {gp mir} { expr {$net in $nets ? $net : [continue]} }]
     if {[llength $quiet]} {
-        set nets [lmap net $nets { expr {$net in $quiet ? [continue] : $net} }]
+        set rest [lmap net $nets { expr {$net in $quiet ? [continue] : $net} }]
+        set nets {}
         foreach net $quiet { lappend nets shield $net }
-        lappend nets shield
+        lappend nets shield {*}$rest
     }
 
     foreach t [lrange $::terminals $first end] {
