@@ -582,3 +582,37 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    their poly (signoff run ffa). The ring was moved 0.3 um further out.
    Its via stack then left a 0.1 um Metal2 notch (M2.b), closed by
    drawing the stack's Metal2 as wide as its pads.
+10.5 Old cell under a new drawing
+   The trim DAC and EA scripts first loaded the previous run's .mag and
+   drew over it, which shorted nd to VSS in the DAC and every EA port to
+   the substrate (signoff extract). Each script now starts from an empty
+   cell, as in 10.2.
+10.6 Trim DAC's reference shorted to VSS
+   A gate bar of the unit array ran through two dummies whose gates are
+   on VSS, so nd merged with VSS (signoff extract trim_dac). The dummies
+   moved to the column ends and each gate bar stops short of them.
+10.7 lv generator not clean at narrow widths
+   Magic's lv MOS generator put the gate pads of 0.3 and 0.5 um devices
+   too close to their source and drain pads (144 M2.b, 40 V1.b and 20
+   M1.b errors in the trim DAC). ``gate_to_polycont 0.36`` moves the gate
+   contacts out. Unused gate pads and via stacks under Metal1 and Metal2
+   minimum area were lengthened.
+10.8 Body of the EA's cascode bias device
+   xmbc's body is its source (nbs) in the schematic, but drawn in the
+   substrate it was on VSS and LVS failed. It now sits in an isolated
+   p-well with its ring on VIN. That ring's ThickGateOx was 0.85 um wide
+   against 0.86 (TGO.f) and was widened outwards.
+10.9 Rejection lost on the EA's mirror wiring
+   With the EA first extracted, psr_1meg and psr_10k fell to 32.19 and
+   62.94 dB against 41.95 and 71.59 dB on the schematic (psr,
+   tt_3v3_27C). mir and gp ran on long tracks to trunks at the right
+   edge, with 175 fF on mir (29.5 fF to VSS, 30.7 fF to bias), and VIN's
+   ripple reached eo through the mirror. Adding the extracted
+   capacitances to the schematic net by net gave 34.43 dB with mir's
+   alone and 39.31 dB with those of gp, xp3 and xp4. The trunks of gp,
+   mir and eo now sit at the rows' left ends, with VIN shields beside
+   the mirror's tracks, which gives 38.87 dB (psr, tt_3v3_27C) and
+   36.21 dB at ff_3v6_105C, against 39.35 dB on the schematic. eo
+   between VIN shields fell to 32.14 dB and between ground shields to
+   37.70 dB. The rest of the loss is spread over the interleaved
+   cascodes (5.3 fF from mir to eo) and 45 fF from gp and mir to VIN.
