@@ -29,10 +29,13 @@ xmk4 pg vcasc nc nc sg13_hv_nmos w=200u l=0.5u ng=20
 xmkb vcasc vcasc nk nk sg13_hv_nmos w=10u l=0.5u ng=1
 xrk  nk vout vss rppd w=0.5u l=192u
 
-* cascode gate bypass to VOUT, 4 pF
+* cascode gate bypass to VOUT, 4 pF in four 26 um units
 * The cascode's gate-drain capacitance couples PG's ripple, about the
 * whole of VIN's, into vcasc. The bypass holds vcasc to VOUT.
-xckb vcasc vout cap_cmim w=52u l=52u
+xckb0 vcasc vout cap_cmim w=26u l=26u
+xckb1 vcasc vout cap_cmim w=26u l=26u
+xckb2 vcasc vout cap_cmim w=26u l=26u
+xckb3 vcasc vout cap_cmim w=26u l=26u
 
 * replica diode, one pass slice (N = 10)
 xmr pg pg vin vin sg13_hv_pmos w=120u l=0.5u ng=12
@@ -71,8 +74,16 @@ xswpk eo_s  cal_h vpark vss sg13_hv_nmos w=4u l=0.6u ng=1
 * its body effect keeps it off (0.5 nA or less in regulation).
 xmcl eo_s eo_s vout vss sg13_hv_nmos w=0.5u l=0.5u ng=1
 
-* compensation, 10 pF
-xcc eo_s vss cap_cmim w=82u l=82u
+* compensation, 10 pF in nine 27.3 um units
+xcc0 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc1 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc2 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc3 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc4 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc5 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc6 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc7 eo_s vss cap_cmim w=27.3u l=27.3u
+xcc8 eo_s vss cap_cmim w=27.3u l=27.3u
 
 * PG hold-off to VIN, only while CAL_H and EN_H
 * A resistor pull-up keeps the hold-off gate at VIN in both lasting
@@ -90,7 +101,4 @@ xmx2 xb  xb  xa  xa  sg13_hv_pmos w=0.5u l=20u ng=1
 xmx3 xen xen xb  xb  sg13_hv_pmos w=0.5u l=20u ng=1
 xmxn xen en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xmpo eo_s xen vss vss sg13_hv_nmos w=2u l=1u ng=1
-
-* wire load estimate, remove once drawn
-xweo eo_s vss cparasitic c=100f
 .ends sum_drv

@@ -51,6 +51,13 @@ proc drawing::mos {generator name x y w l} {
     drawing::place $generator $name $x $y w $w l $l nf 1 m 1 guard 0 topc 0 botc 1
 }
 
+# a row of fingers on one gate bar below, first stripe at x0, pitch l + 0.38
+proc drawing::fingers {generator name x0 y w l nf} {
+    set pitch [expr {$l + 0.38}]
+    drawing::place $generator $name [expr {$x0 + $nf * $pitch / 2.0}] $y \
+        w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 conn_gates 1 viagate 0
+}
+
 #------------------------------------------------------------------------------
 # Wires
 #------------------------------------------------------------------------------
@@ -68,6 +75,35 @@ proc drawing::riser {x y0 ybus} {
 proc drawing::gate_drop {x ypad ybus} {
     drawing::rect metal2 [expr {$x - 0.15}] $ybus [expr {$x + 0.15}] $ypad
     drawing::via via2 $x $ybus
+}
+
+# gate bar down on Metal1 to a Metal3 wire running to xto
+proc drawing::gate_stub {x ybar ystub xto} {
+    drawing::rect metal1 [expr {$x - 0.15}] [expr {$ystub - 0.2}] [expr {$x + 0.15}] $ybar
+    drawing::via via1 $x $ystub
+    drawing::via via2 $x $ystub
+    drawing::rect metal3 [expr {min($x, $xto)}] [expr {$ystub - 0.2}] \
+        [expr {max($x, $xto)}] [expr {$ystub + 0.2}]
+}
+
+# stripe of a row into the Metal3 bus over it, cuts along y1 to y2
+proc drawing::strap {x y1 y2} {
+    drawing::rect metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    drawing::rect via2 [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.15}] [expr {$y2 - 0.05}]
+}
+
+# Metal4 vertical joining Metal3 wires of one net, cuts 2 half high
+proc drawing::column {x width ys {half 0.15}} {
+    set ys [lsort -real $ys]
+    set w [expr {$width / 2.0}]
+    drawing::rect metal4 [expr {$x - $w}] [expr {[lindex $ys 0] - $half - 0.1}] \
+        [expr {$x + $w}] [expr {[lindex $ys end] + $half + 0.1}]
+    foreach y $ys {
+        drawing::rect metal3 [expr {$x - $w}] [expr {$y - $half - 0.05}] \
+            [expr {$x + $w}] [expr {$y + $half + 0.05}]
+        drawing::rect via3 [expr {$x - $w + 0.1}] [expr {$y - $half}] \
+            [expr {$x + $w - 0.1}] [expr {$y + $half}]
+    }
 }
 
 # Metal2 vertical joining buses of one net
@@ -100,13 +136,21 @@ proc drawing::ntap_ring {x1 y1 x2 y2} {
     sg13g2::nwell_draw
 }
 
+# nBuLay box with its NWell ring on the box edge, p-well filled inside
+proc drawing::isolation {x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    sg13g2::hvdeep_nwell_draw
+    drawing::rect pwell [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 1.0}] [expr {$y2 - 1.0}]
+}
+
 #------------------------------------------------------------------------------
 # Passives
 #------------------------------------------------------------------------------
-# rppd bars at 0.98 um pitch in an n-well ring, joined head to head in series
-proc drawing::resistor_chain {name x y bars length} {
+# rppd bars at 0.98 um pitch in an n-well ring (or a p-tap ring with
+# well 0), joined head to head in series
+proc drawing::resistor_chain {name x y bars length {well 1}} {
     drawing::place rppd $name $x $y w 0.5 l $length nx $bars snake 0 bar 0 \
-        n_guard 1 guard 1 vias 0
+        n_guard $well guard 1 vias 0
     set head [expr {$length / 2 + 0.095}]
     for {set i 0} {$i < $bars - 1} {incr i} {
         set left [expr {$x + ($i - ($bars - 1) / 2.0) * 0.98 - 0.23}]

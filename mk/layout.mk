@@ -4,7 +4,7 @@
 # Each layout/BLOCK.tcl runs in build/layout and writes BLOCK.mag and
 # BLOCK_magic.gds there. The GDS then gets the layers that Magic leaves out.
 
-DRAWN   := ffa
+DRAWN   := ffa sum_drv
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
