@@ -140,6 +140,11 @@ proc drawing::ntap_ring {x1 y1 x2 y2} {
 proc drawing::isolation {x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     sg13g2::hvdeep_nwell_draw
+    # The generator's upper tap comes out 0.01 um short of TGO.f once
+    # ThickGateOx is grown around it, so it is widened here.
+    drawing::rect hvnsd [expr {$x1 - 0.185}] [expr {$y2 + 0.03 - 0.155}] \
+        [expr {$x2 + 0.185}] [expr {$y2 + 0.03 + 0.175}]
+    drawing::rect nwell [expr {$x1 - 0.805}] [expr {$y2 + 0.7}] [expr {$x2 + 0.805}] [expr {$y2 + 0.825}]
     drawing::rect pwell [expr {$x1 + 1.0}] [expr {$y1 + 1.0}] [expr {$x2 - 1.0}] [expr {$y2 - 1.0}]
 }
 
