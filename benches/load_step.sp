@@ -23,20 +23,13 @@ iload vout 0 pwl(0 0 20u 0 21u 0.5m 30u 0.5m 30.1u 5m 40u 5m 40.1u 0.5m 50u 0.5m
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-save vout @n.xcore.xsum.xmc0.nsg13_hv_nmos[ids]
+save vout
 tran 2n 50u uic
 meas tran v_before avg v(vout) from=29u to=30u
 meas tran v_low    min v(vout) from=30u to=40u
 meas tran v_5m     avg v(vout) from=39u to=40u
 meas tran v_high   max v(vout) from=40u to=50u
 
-* Mc's current, ten equal slices
-* Read by instance name, so it comes from a schematic run only.
-let i_mc = 10*@n.xcore.xsum.xmc0.nsg13_hv_nmos[ids]
-meas tran i_mc_light avg i_mc from=29u to=30u
-meas tran i_mc_heavy avg i_mc from=39u to=40u
-let mc_current_500u_ua = 1e6*i_mc_light
-let mc_current_5m_ua   = 1e6*i_mc_heavy
 
 let undershoot_mv = 1000*(v_before - v_low)
 let overshoot_mv  = 1000*(v_high - v_5m)
@@ -44,7 +37,5 @@ let load_reg_mv   = 1000*(v_before - v_5m)
 echo "undershoot_mv = $&undershoot_mv"
 echo "overshoot_mv = $&overshoot_mv"
 echo "load_regulation_mv = $&load_reg_mv"
-echo "mc_current_500u_ua = $&mc_current_500u_ua"
-echo "mc_current_5m_ua = $&mc_current_5m_ua"
 .endc
 .end

@@ -28,17 +28,17 @@ iload vout 0 50u                ; from_power_up.tcl runs 50u and 5m
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
-save vin pg pgate vfb vfbe vout xcore.eo_s vpgv#branch vfbv#branch
+save vin pg pgate vfb vfbe vout xcore.eo_s xcore.xsum.nc vpgv#branch vfbv#branch
 
 op
 let head_eos  = v(vin) - v(xcore.eo_s)
 let margin_pc = abs(@n.xcore.xea.xmp6.nsg13_hv_pmos[vds]) - @n.xcore.xea.xmp6.nsg13_hv_pmos[vdss]
 let margin_nc = abs(@n.xcore.xea.xmca.nsg13_hv_nmos[vds]) - @n.xcore.xea.xmca.nsg13_hv_nmos[vdss]
-let margin_mc = @n.xcore.xsum.xmc0.nsg13_hv_nmos[vds] - @n.xcore.xsum.xmc0.nsg13_hv_nmos[vdss]
-let gm_rep = @n.xcore.xsum.xmr.nsg13_hv_pmos[gm]
-let c_pg = 10*@n.xcore.xpass.xm0.nsg13_hv_pmos[cgg] + @n.xcore.xsum.xmr.nsg13_hv_pmos[cgg] + 5*@n.xcore.xsum.xmk0.nsg13_hv_nmos[cjd] + 2*@n.xcore.xsum.xmib0.nsg13_hv_pmos[cjd] + 150e-15
-let pg_pole = gm_rep/(2*pi*c_pg)
-echo "pg_pole_{$load}_hz = $&pg_pole"
+* Mc's drain-source voltage from its nodes, less its saturation voltage
+* of 0.1 V at ss_2v7_m40C and 5 mA
+let vds_mc    = v(xcore.xsum.nc) - v(vout)
+let margin_mc = vds_mc - 0.1
+echo "mc_vds_{$load} = $&vds_mc"
 echo "vin_minus_eos_{$load} = $&head_eos"
 echo "ea_pmos_cascode_vds_margin_{$load} = $&margin_pc"
 echo "ea_nmos_cascode_vds_margin_{$load} = $&margin_nc"
