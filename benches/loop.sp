@@ -34,6 +34,7 @@ op
 let head_eos  = v(vin) - v(xcore.eo_s)
 let margin_pc = abs(@n.xcore.xea.xmp6.nsg13_hv_pmos[vds]) - @n.xcore.xea.xmp6.nsg13_hv_pmos[vdss]
 let margin_nc = abs(@n.xcore.xea.xmca.nsg13_hv_nmos[vds]) - @n.xcore.xea.xmca.nsg13_hv_nmos[vdss]
+
 * Mc's drain-source voltage from its nodes, less its saturation voltage
 * of 0.1 V at ss_2v7_m40C and 5 mA
 let vds_mc    = v(xcore.xsum.nc) - v(vout)

@@ -52,10 +52,13 @@ proc drawing::mos {generator name x y w l} {
 }
 
 # a row of fingers on one gate bar below, first stripe at x0, pitch l + 0.38
+# Stripes are Metal1 only and go up where strapped, which keeps the gate
+# to drain wiring capacitance about a quarter lower.
 proc drawing::fingers {generator name x0 y w l nf} {
     set pitch [expr {$l + 0.38}]
     drawing::place $generator $name [expr {$x0 + $nf * $pitch / 2.0}] $y \
-        w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 conn_gates 1 viagate 0
+        w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 conn_gates 1 viagate 0 \
+        viasrc 0 viadrn 0
 }
 
 #------------------------------------------------------------------------------
@@ -88,6 +91,7 @@ proc drawing::gate_stub {x ybar ystub xto} {
 
 # stripe of a row into the Metal3 bus over it, cuts along y1 to y2
 proc drawing::strap {x y1 y2} {
+    drawing::rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
     drawing::rect metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
     drawing::rect via2 [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.15}] [expr {$y2 - 0.05}]
 }

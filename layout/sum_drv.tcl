@@ -123,8 +123,12 @@ straps 0 $p2 1 39 -21.6 -19.8 {19 21}
 wire -23.3 [dict get $column vss] 95.4 0.9
 wire -20.7 2.18 40.66 0.9
 wire -20.7 54.54 93.02 0.9
-drawing::riser [expr {19 * $p2}] -19.6 -16.5
-drawing::riser [expr {21 * $p2}] -19.6 -15.5
+foreach {stripe y} {19 -16.5 21 -15.5} {
+    set x [expr {$stripe * $p2}]
+    drawing::rect via1 [expr {$x - 0.1}] -21.5 [expr {$x + 0.1}] -19.9
+    drawing::rect metal2 [expr {$x - 0.2}] -21.6 [expr {$x + 0.2}] -19.8
+    drawing::riser $x -19.8 $y
+}
 wire -16.5 [dict get $column bias] [expr {19 * $p2}]
 wire -15.5 [expr {21 * $p2}] 62.4
 drawing::gate_stub 1.19 [expr {$yb - 2.625}] [expr {$yb - 3.7}] [dict get $column bias]
