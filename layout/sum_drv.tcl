@@ -7,9 +7,12 @@ drawing::start sum_drv
 
 # Metal4 columns on the left carry each net between the bands, Metal3
 # trunks along the bottom carry it to the small devices on the right.
-set column {vin -6.0 vss -8.0 vout -10.5 eo_s -13.0 vcasc -14.5 bias -16.0}
-set trunk  {vin -30.0 vss -31.5 vout -33.0 eo_s -34.5 vcasc -36.0 pd -37.5
-            hg -39.0 vpark -40.5 xen -42.0 cal_h -43.5 en_h -45.0}
+# vcasc and eo_s run only beside quiet nets (VOUT, VSS, vpark), because
+# the nets that follow VIN (pd, hg, xen and VIN itself) would couple
+# VIN's ripple into them.
+set column {vin -6.0 bias -7.5 vss -9.0 eo_s -10.5 vout -13.0 vcasc -15.5}
+set trunk  {vin -30.0 pd -31.5 hg -33.0 xen -34.5 vout -36.0 vcasc -37.5
+            vss -39.0 eo_s -40.5 vpark -42.0 cal_h -43.5 en_h -45.0}
 
 # straps of every other stripe of a row into the bus over it
 proc straps {x0 pitch first last y1 y2 {skip {}}} {
@@ -202,7 +205,7 @@ set small {
     xmx2 150 0.5 20 xb    xa   xb
     xmx3 178 0.5 20 xen   xb   xen
 }
-set qtop    {vin 16.5 vcasc 17.5 vpark 18.5 xa 19.5 xb 20.5 xen 21.5}
+set qtop    {vin 16.5 xa 17.5 xb 18.5 xen 19.5 vpark 20.5 vcasc 21.5}
 set qbottom {pd 11.0 xa 10.0 xb 9.0 xen 8.0}
 foreach {name x w l drain source gate} $small {
     drawing::mos sg13_hv_pmos $name $x $yq $w $l
@@ -221,10 +224,12 @@ foreach {net x1 x2} {vin 101.0 134.5 xa 137.5 162.5 xb 165.5 190.5} {
     drawing::ring_to_bus $x1 [expr {$yq + 2.0}] [dict get $qtop $net]
 }
 
-set drops {vin 193.0 vcasc 194.5 vpark 196.0 xen 197.5 pd 199.0}
+set drops {vin 193.0 vcasc 99.5 vpark 196.0 xen 197.5 pd 199.0}
 set joins {xa 190.0 xb 191.5}
 foreach {net y} [concat $qtop $qbottom] {
-    if {[dict exists $drops $net]} {
+    if {$net eq "vcasc"} {
+        wire $y [dict get $drops $net] 103.2
+    } elseif {[dict exists $drops $net]} {
         wire $y 101.0 [dict get $drops $net]
     } else {
         wire $y 101.0 [expr {[dict get $joins $net] + 0.4}]
@@ -245,7 +250,7 @@ foreach {net x} $drops {
 #------------------------------------------------------------------------------
 # rk 192 um as eight 24 um bars, rho 385 um as ten 38.5 um bars, both on
 # p-tap rings as the schematic's bodies are on VSS.
-set rtop {vout 77.0 nk 78.0 vin 79.0 hg 80.0 vcasc 81.0}
+set rtop {hg 77.0 vin 78.0 vout 79.0 nk 80.0 vcasc 81.0}
 set rvss 47.0
 foreach {name x bars length first last} {
     xrk  106.0 8  24.0 nk  vout
@@ -270,21 +275,21 @@ drawing::riser [expr {$xk - 0.44}] [expr {$yk2 + 4.9}] [dict get $rtop vcasc]
 drawing::riser [expr {$xk + 0.44}] [expr {$yk2 + 4.9}] [dict get $rtop nk]
 drawing::gate_drop $xk [expr {$yk2 - 5.125}] 49.5
 wire 49.5 [expr {$xk - 0.2}] 167.4
-drawing::column 167.0 0.8 [list 49.5 [dict get $rtop vcasc]]
+drawing::column 167.0 0.8 [list [dict get $trunk vcasc] 49.5 [dict get $rtop vcasc]]
 drawing::ptap_ring 157.5 53.5 162.5 66.0
 drawing::ring_to_bus 157.5 66.0 [dict get $rtop nk]
 drawing::isolation 155.0 51.0 165.0 68.5
 drawing::ring_to_bus 155.0 68.5 [dict get $rtop vin]
 
-set drops {vout 203.0 vin 204.5 hg 206.0 vcasc 207.5}
+set drops {vout 203.0 vin 204.5 hg 206.0}
 foreach {net y} $rtop {
     if {[dict exists $drops $net]} {
         wire $y 101.0 [dict get $drops $net]
         drawing::column [dict get $drops $net] 0.8 [list $y [dict get $trunk $net]]
-    } else {
-        wire $y 101.0 168.0
     }
 }
+wire [dict get $rtop nk] 101.0 160.8
+wire [dict get $rtop vcasc] [expr {$xk - 0.64}] 167.4
 wire $rvss 101.0 209.0
 drawing::column 209.0 0.8 [list $rvss [dict get $trunk vss]]
 
@@ -305,7 +310,7 @@ drawing::column [dict get $column bias] 0.8 {-25.7 -16.5}
 foreach {net y} $trunk {
     set x1 [expr {[dict exists $column $net] ? [dict get $column $net] - 0.5 : 100.0}]
     set x2 {}
-    foreach {name x} {vin 209 vss 209.4 vout 203.4 eo_s 140.4 vcasc 207.9 pd 199.4
+    foreach {name x} {vin 204.9 vss 209.4 vout 203.4 eo_s 140.4 vcasc 167.4 pd 199.4
                       hg 206.4 vpark 196.4 xen 197.9 cal_h 146.4 en_h 147.9} {
         if {$name eq $net} { set x2 $x }
     }
@@ -316,12 +321,11 @@ foreach {net y} $trunk {
 #------------------------------------------------------------------------------
 # Ports
 #------------------------------------------------------------------------------
-drawing::port vin   -5.5  [dict get $trunk vin]
-drawing::port vss   -7.5  [dict get $trunk vss]
-drawing::port vout  -10.0 [dict get $trunk vout]
-drawing::port eo_s  -12.5 [dict get $trunk eo_s]
+foreach net {vin vss vout eo_s} {
+    drawing::port $net [dict get $column $net] [dict get $trunk $net]
+}
 drawing::port pg    2.0   [expr {$yk + 2.75}]
-drawing::port bias  -15.0 -16.5
+drawing::port bias  0.0   -16.5
 drawing::port en_h  100.5 [dict get $trunk en_h]
 drawing::port cal_h 100.5 [dict get $trunk cal_h]
 
