@@ -146,10 +146,12 @@ drawing::column 68.5 0.8 [list [dict get $trunk hg] 49.7]
 #------------------------------------------------------------------------------
 # Compensation 10 pF and cascode bypass 4 pF
 #------------------------------------------------------------------------------
-drawing::mim_array xcc 46.0 108.0 3 3 27.3 90.0 120.0 \
-    [dict get $column vss] [dict get $column eo_s]
-drawing::mim_array xckb 30.0 184.0 2 2 26.0 173.0 193.0 \
+# The bypass sits above the PMOS band and the compensation above the small
+# devices, with its buses led across above the bypass.
+drawing::mim_array xckb 45.0 110.0 2 2 26.0 100.0 120.0 \
     [dict get $column vout] [dict get $column vcasc]
+drawing::mim_array xcc 140.0 130.0 3 3 27.3 150.0 165.0 \
+    [dict get $column vss] [dict get $column eo_s]
 
 #------------------------------------------------------------------------------
 # Small NMOS on the substrate
@@ -298,13 +300,13 @@ drawing::column 209.0 0.8 [list $rvss [dict get $trunk vss]]
 #------------------------------------------------------------------------------
 drawing::column [dict get $column vin] 1.0 \
     [list [dict get $trunk vin] 6.0 44.5 [expr {$yp - 2.75}]]
-drawing::column [dict get $column vss] 1.0 [list [dict get $trunk vss] -23.3 90.0]
+drawing::column [dict get $column vss] 1.0 [list [dict get $trunk vss] -23.3 150.0]
 drawing::column [dict get $column vout] 2.0 \
-    [list [dict get $trunk vout] -2.75 11.25 173.0]
+    [list [dict get $trunk vout] -2.75 11.25 100.0]
 drawing::column [dict get $column eo_s] 0.8 \
-    [list [dict get $trunk eo_s] -6.2 7.8 120.0]
+    [list [dict get $trunk eo_s] -6.2 7.8 165.0]
 drawing::column [dict get $column vcasc] 0.8 \
-    [list [dict get $trunk vcasc] [expr {$yk - 6.2}] 193.0]
+    [list [dict get $trunk vcasc] [expr {$yk - 6.2}] 120.0]
 drawing::column [dict get $column bias] 0.8 {-25.7 -16.5}
 
 foreach {net y} $trunk {
