@@ -29,8 +29,8 @@ proc wire {y x1 x2 {half 0.2}} {
 #------------------------------------------------------------------------------
 # Mc, two rows of 100 fingers in a p-well on VOUT
 #------------------------------------------------------------------------------
-# Sources take the lower bus of each row and drains the upper one, so VOUT
-# and nc never run side by side over a long edge of the same row.
+# Sources take the lower bus of each row and drains the upper one. The
+# p-tap ring ties the well to VOUT, the nBuLay ring goes to VIN.
 set p05 0.88
 foreach {name yc} {xmca 0.0 xmcb 14.0} {
     drawing::fingers sg13_hv_nmos $name 0 $yc 10 0.5 100
