@@ -96,7 +96,8 @@ proc drawing::strap {x y1 y2} {
     drawing::rect via2 [expr {$x - 0.15}] [expr {$y1 + 0.05}] [expr {$x + 0.15}] [expr {$y2 - 0.05}]
 }
 
-# Metal4 vertical joining Metal3 wires of one net, cuts 2 half high
+# Metal4 vertical joining Metal3 wires of one net, cuts reaching half
+# above and below each wire
 proc drawing::column {x width ys {half 0.15}} {
     set ys [lsort -real $ys]
     set w [expr {$width / 2.0}]
