@@ -616,3 +616,30 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    between VIN shields fell to 32.14 dB and between ground shields to
    37.70 dB. The rest of the loss is spread over the interleaved
    cascodes (5.3 fF from mir to eo) and 45 fF from gp and mir to VIN.
+10.10 Thick oxide of the isolation ring
+   The kit's deck found three TGO.f errors at the isolated p-wells of
+   sum_drv, because the generator's upper n-tap grows only 0.85 um of
+   ThickGateOx. The tap is widened and 0.02 um of NWell added to keep
+   NW.e1 (signoff run sum_drv, DRC then zero).
+10.11 Mc's gate to drain wiring
+   With sum_drv first extracted, psr_1meg at tt_3v3_27C read 41.41 dB
+   against 41.95 dB with its schematic. Deleting eo_s's coupling
+   capacitances from the netlist gave 42.19 dB. About 60 fF of eo_s to nc
+   was gate poly beside the generator's Metal2 drain stripes. The
+   stripes are now Metal1 only, strapped up under their buses
+   (41.52 dB).
+10.12 vcasc and eo_s beside wires that follow VIN
+   vcasc had about 27 fF to hg, VIN and pd, and 19 fF to eo_s. The
+   columns, trunks and buses were reordered and the vcasc wires
+   shortened, which took those couplings below 3 fF and psr_1meg to
+   42.34 dB (psr, tt_3v3_27C, sum_drv and ffa extracted).
+10.13 Isolation junction into nk
+   Extraction has no model of the nBuLay junctions. With the kit's
+   isolation-box model added by hand to a copy of the extracted
+   netlist, psr_1meg at tt_3v3_27C fell from 42.34 to 40.98 dB with
+   every ring on VIN, and nc's ripple rose to 101.9 mV/V; the cascode
+   well alone gave 42.20 dB. The cascode bias device's nBuLay, about
+   0.1 pF, carried VIN's ripple into nk. Its ring now sits on vcasc, a
+   VGS above nk, which read 42.28 dB in the same hand run (plain ngspice
+   runs of the psr deck). The junctions stay out of the benches and are
+   listed in ``signoff/pending``.

@@ -11,7 +11,8 @@ of the plan gave cases C1 to C4. Each row below names the test or run
 that covers it and, where that run has been made, its figure. Figures
 come from ``signoff sim`` runs of the named bench on the schematic at
 commit e1ccf78 or its successors on this branch, unless said otherwise,
-and the state of each finding is the one at that commit.
+and the state of each finding is the one at that commit. Section 8
+covers the drawn blocks and their extracted figures.
 
 1. Findings of the first review
 ===============================
@@ -217,9 +218,14 @@ of the changes (R17 to R21) are listed below.
      - One p-well for Mc and its cascode breaks LVS and costs Mc
        headroom.
      - fails LVS
-     - Not drawn yet. The schematic keeps separate bodies.
-     - loop prints Mc's vds - vdsat at 5 mA: 0.073 V (tt), 0.064 V
-       (ss), 0.043 V (ff). LVS waits for the layout.
+     - Drawn with three nBuLay-isolated p-wells whose bodies match the
+       schematic: Mc's on VOUT, the cascode's on nc and its bias
+       device's on nk (section 8).
+     - LVS of sum_drv matches. The loop bench prints Mc's vds from its
+       nodes less 0.1 V, its saturation voltage at ss_2v7_m40C and
+       5 mA: 0.0657 V at ss (extracted sum_drv, 0.0678 V from the
+       device on the schematic). Own row ``sum_drv_mc_headroom`` on the
+       block alone: 83.6 / 86.2 / 67.5 mV at tt / ss / ff (extracted).
    * - R22
      - The feedforward path adds little at 1 MHz. With the FFA's
        coupling capacitor on VSS instead of VIN, psr_1meg read 38.4 dB
@@ -255,10 +261,11 @@ The cases found by reading the plan a second time are answered below.
    * - C2
      - The specification's rows are never measured on the extracted
        layout.
-     - Not built yet: no block is drawn. A drawn block's extracted
-       netlist will replace its schematic in every bench through its
-       layout key.
-     - none yet
+     - Fixed. ea, trim_dac, ffa and sum_drv are drawn, and their
+       layout keys make every bench simulate their extracted netlists.
+       The EA's mirror wiring cost 3 dB of rejection at 1 MHz, found
+       and partly recovered in the drawing (design note 10.9).
+     - every bench; section 8
    * - C3
      - READY rises before VOUT is in regulation at the slow corner.
      - Fixed. READY rises 23 us after reset release; own rows
@@ -482,3 +489,87 @@ The unit current and the pair's gm move apart when the rppd and the
 MOS devices sit at opposite corners. The overload peaks were 1.1991 to
 1.1994 V, the bias gate headroom at least 0.38 V, and psr_10k at least
 67.6 dB at every crossing.
+
+8. Layout
+=========
+
+ea, trim_dac, ffa and sum_drv are drawn by Magic Tcl scripts under
+``layout/`` on the kit's device generators, and ``make layout`` builds
+their GDS under ``build/``. Each has a configuration of kind analog in
+``signoff/`` with one short row on the block alone, and each passed
+DRC with the kit's deck, LVS and extraction in ``signoff run`` at the
+commit named below. The project's own rule script measured LU.b and the
+wide-metal spacing on each (``make layout-rules``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Arrangement
+     - Own row, tt / ss / ff
+     - LU.b worst distance (um)
+   * - ea
+     - 25701
+     - pair and soft-start device as A B C C B A over C B A A B C with
+       end dummies in their own well; sinks, cascodes and mirror ABAB
+       with end dummies; cascode bias device in an isolated p-well
+     - ea_gain (>= 60 dB): 83.1 / 83.0 / 76.1 dB
+     - 5.81
+   * - trim_dac
+     - 11850
+     - 31 units, the half-code unit and the 30 reference fingers in an
+       8 x 8 array, each bit point-symmetric about the centre, dummy
+       ring; pnp bank 4 x 2
+     - trim_dac_dnl (<= 0.5 LSB): 0.0003 / 0.0003 / 0.0063; over 30
+       samples at tt 0.425 worst
+     - 9.30
+   * - ffa
+     - 27903
+     - diode's eight fingers symmetric about the transconductor's one,
+       mirror ABBA, dummies at the row ends, coupling capacitor in nine
+       units
+     - ffa_gm_1meg (>= 6.5 uS): 9.6 / 8.4 / 7.7 uS
+     - 1.90
+   * - sum_drv
+     - 49351
+     - Mc, its cascode and the cascode's bias device in three isolated
+       p-wells; capacitors in unit arrays; replica, Ib and bleed rows on
+       common gate bars
+     - sum_drv_mc_headroom (>= 30 mV): 83.6 / 86.2 / 67.5 mV
+     - 12.35
+
+The figures below were taken while each block was drawn, with that
+block extracted (sum_drv together with ffa) and the others on their
+schematics (``signoff sim``, nominal
+devices), against the same bench with the block's schematic. ffa
+extracted left psr_1meg at 42.01 dB (42.03 dB on the schematic). The
+trim DAC extracted gave the same trim step (0.821 mV at 27 C) and the
+same calibration (code 15, 0.87 mV). The EA extracted gave psr_1meg
+38.87 dB against 41.95 dB, and 36.21 dB at ff_3v6_105C against 39.35 dB,
+after the repair of design note 10.9; loop, trim_lsb and cal at
+tt_3v3_27C were unchanged within 2 degrees and 0.13 mV. sum_drv extracted gave psr_1meg
+42.44 dB (tt) and 39.73 dB (ff), pm_5m 89.2 degrees, undershoot 72.3
+and 89.9 mV, and overload peaks of 1.1993 V. The whole core with all
+four blocks extracted is judged in CI.
+
+The own rule script differs from the kit's deck in ways that its tests
+show. The deck passes an N+ area of which only a part lies within 20 um
+of a tie and counts an uncontacted P+ area as a tie, where the script
+flags both (cases ``lu_b_tie_21um`` and ``lu_b_tie_uncontacted``), and
+the deck's shielded M1.e check misses two wide Metal1 lines facing each
+other at 0.21 um, which the script flags (case ``m1e_both_wide``).
+
+Extraction leaves out the junctions of the nBuLay isolation. With the
+kit's isolation-box model added by hand to a copy of the extracted
+netlist, psr_1meg at tt_3v3_27C read 40.98 dB with every ring on VIN
+against 42.34 dB without the junctions, because the cascode bias
+device's nBuLay injected VIN's ripple into nk. That ring now sits on
+vcasc (42.28 dB in the same hand run). The junctions stay out of every
+bench, which ``signoff/pending`` lists.
+
+Two faults are planted with the layout and the circuits. A tap ring
+of the FFA's NMOS row that ends at 12.2 um instead of 42.2 um is caught
+by the own rule script (LU.b, 28.3 um worst distance), and the bias
+output to the summing stage sized at half its width is caught by
+``undershoot_hot_low_vin`` (205 and 251 mV against 100 mV).
