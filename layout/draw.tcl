@@ -61,6 +61,15 @@ proc drawing::fingers {generator name x0 y w l nf} {
         viasrc 0 viadrn 0
 }
 
+# one finger with its drain, source and gate taken to their buses
+proc drawing::wired_mos {generator name x y w l drain source gate} {
+    drawing::mos $generator $name $x $y $w $l
+    set top [expr {$y + $w / 2.0 - 0.1}]
+    drawing::riser [expr {$x - $l / 2.0 - 0.19}] $top $drain
+    drawing::riser [expr {$x + $l / 2.0 + 0.19}] $top $source
+    drawing::gate_drop $x [expr {$y - $w / 2.0 - 0.125}] $gate
+}
+
 #------------------------------------------------------------------------------
 # Wires
 #------------------------------------------------------------------------------

@@ -171,11 +171,8 @@ set small {
 set ntop    {vss -1.0 vpark 0.0 eo_s 1.0 vout 2.0 xen 3.0 hg 4.0 nh 5.0}
 set nbottom {vpark -15.5 cal_h -16.5 eo_s -17.5 xen -18.5 en_h -19.5}
 foreach {name x w l drain source gate} $small {
-    drawing::mos sg13_hv_nmos $name $x $yn $w $l
-    set top [expr {$yn + $w / 2.0 - 0.1}]
-    drawing::riser [expr {$x - $l / 2.0 - 0.19}] $top [dict get $ntop $drain]
-    drawing::riser [expr {$x + $l / 2.0 + 0.19}] $top [dict get $ntop $source]
-    drawing::gate_drop $x [expr {$yn - $w / 2.0 - 0.125}] [dict get $nbottom $gate]
+    drawing::wired_mos sg13_hv_nmos $name $x $yn $w $l \
+        [dict get $ntop $drain] [dict get $ntop $source] [dict get $nbottom $gate]
 }
 drawing::ptap_ring 101.0 -14.3 135.0 -2.0
 drawing::ring_to_bus 101.0 -2.0 [dict get $ntop vss]
@@ -210,11 +207,8 @@ set small {
 set qtop    {vin 16.5 xa 17.5 xb 18.5 xen 19.5 vpark 20.5 vcasc 21.5}
 set qbottom {pd 11.0 xa 10.0 xb 9.0 xen 8.0}
 foreach {name x w l drain source gate} $small {
-    drawing::mos sg13_hv_pmos $name $x $yq $w $l
-    set top [expr {$yq + $w / 2.0 - 0.1}]
-    drawing::riser [expr {$x - $l / 2.0 - 0.19}] $top [dict get $qtop $drain]
-    drawing::riser [expr {$x + $l / 2.0 + 0.19}] $top [dict get $qtop $source]
-    drawing::gate_drop $x [expr {$yq - $w / 2.0 - 0.125}] [dict get $qbottom $gate]
+    drawing::wired_mos sg13_hv_pmos $name $x $yq $w $l \
+        [dict get $qtop $drain] [dict get $qtop $source] [dict get $qbottom $gate]
 }
 
 # Metal1 pads on the narrow park source's stripes for their minimum area

@@ -17,7 +17,9 @@ rppd, so that one code moves the input by about 0.8 mV from -40 C to
 
 The blocks meet at the pass gate (PG) as drawn below. Each block is one
 hand-written SPICE subcircuit in `analog/`; the logic is
-`rtl/sar_cal.sv`.
+`rtl/sar_cal.sv`. ea, trim_dac, ffa and sum_drv are also drawn, each by
+one Magic Tcl script in `layout/`, and every bench simulates their
+extracted netlists.
 
 ```
  VIN ───┬──────────┬──────────────┬────────────────┬────────────┐
@@ -103,8 +105,8 @@ ff_3v6_105C misses its stretch aim of 40 dB.
 ## 4. Tools and set-up
 
 The project needs the machine's EDA tools on PATH: `signoff` (the sign-off
-command), ngspice, Yosys with read_slang, Icarus Verilog, Tcl 8.6 and GNU
-make, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` judges every
+command), ngspice, Yosys with read_slang, Icarus Verilog, Magic, KLayout,
+Tcl 8.6 and GNU make, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` judges every
 figure against the locked limits of the specification; the last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 
@@ -113,7 +115,8 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | synthesises the logic to the kit's standard cells and runs the whole regulator at tt_3v3_27C, printing its figures |
-| `make test` | the project's own tests (measurement scripts, gate-stress scan, cal bench, netlist pin order, Icarus bench of the logic), then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make layout` | draws ea, trim_dac, ffa and sum_drv into `build/layout/` (Magic, then KLayout adds the EXTBlock layer that Magic leaves out of rppd) |
+| `make test` | the project's own tests (measurement scripts, gate-stress scan, cal bench, netlist pin order, Icarus bench of the logic, the layout rule script's cases), the layout rule script on each drawn block, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
 `.ci/run` installs what is missing and runs `make test`. Two more
 targets make records that are too long for CI, with the configuration
@@ -129,10 +132,11 @@ targets make records that are too long for CI, with the configuration
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block; `ldo_core.sp` and `tomtit_rail.sp` are the levels above |
+| `layout/` | one Magic Tcl script a drawn block, with the drawing primitives in `draw.tcl` |
 | `rtl/` | calibration and sequencing logic |
 | `benches/` | ngspice testbenches, the command benches `cal.tcl`, `gate_stress.tcl` and `from_power_up.tcl` (psr and loop from a powered-up core), and `records.toml` for runs kept out of CI |
 | `benches/lib/` | Tcl helpers of the benches: figures, waveforms, netlist flattening, ngspice runs |
-| `scripts/`, `mk/` | synthesis and netlisting |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | own tests; `tests/cases/` holds their inputs, `tests/lib/` their shared checks |
+| `scripts/`, `mk/` | synthesis, netlisting, the GDS fix-up and the own LU.b and wide-metal rule script |
+| `signoff/` | sign-off configuration of the regulator, one configuration of kind analog for each drawn block, the locked limits and the pending list |
+| `tests/` | own tests; `tests/cases/` holds their inputs, `tests/lib/` their shared checks, `tests/faults/` the planted faults |
 | `doc/` | design review and design notes |
