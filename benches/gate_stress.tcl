@@ -27,6 +27,9 @@ namespace eval gate_stress {
 # Worst stress of each device class at one set of node voltages:
 # hv devices by |VGS|, lv devices by the largest voltage between any two
 # of their terminals. Returns a dict of class -> {volts device}.
+# An extracted netlist lists a symmetric device's drain and source in
+# either order, so the source is taken as the lower of the two for an
+# NMOS and the higher for a PMOS, as it is in the silicon.
 proc gate_stress::worst {devices voltages} {
     set worst [dict create hv_vgs {-1 none} lv_pair {-1 none}]
     foreach device $devices {
@@ -42,9 +45,12 @@ proc gate_stress::worst {devices voltages} {
             }
         }
         lassign $volts vd vg vs vb
-        if {[string match sg13_hv_* $model]} {
+        if {[string match sg13_hv_nmos $model]} {
             set class hv_vgs
-            set stress [expr {abs($vg - $vs)}]
+            set stress [expr {abs($vg - min($vd, $vs))}]
+        } elseif {[string match sg13_hv_pmos $model]} {
+            set class hv_vgs
+            set stress [expr {abs($vg - max($vd, $vs))}]
         } elseif {[string match sg13_lv_* $model]} {
             set class lv_pair
             set stress 0.0

@@ -49,6 +49,18 @@ check worst_a      {[dict get $found hv_vgs] eq {3.5 xa}}
 set found [gate_stress::worst {{xc sg13_hv_pmos d g s s} {xl sg13_lv_nmos d d 0 0}} {d 0 g 0.2 s 3.5}]
 check worst_sign   {abs([lindex [dict get $found hv_vgs] 0] - 3.3) < 1e-12}
 
+# drain and source in either order, as an extraction lists them
+set off_nmos {{xn sg13_hv_nmos hg cal nh 0} {xl sg13_lv_nmos d d 0 0}}
+set off_swap {{xn sg13_hv_nmos nh cal hg 0} {xl sg13_lv_nmos d d 0 0}}
+set levels   {hg 3.6 cal 0.0 nh 0.2 d 0}
+check source_nmos      {abs([lindex [dict get [gate_stress::worst $off_nmos $levels] hv_vgs] 0] - 0.2) < 1e-12}
+check source_nmos_swap {abs([lindex [dict get [gate_stress::worst $off_swap $levels] hv_vgs] 0] - 0.2) < 1e-12}
+set on_pmos  {{xp sg13_hv_pmos a g b vin} {xl sg13_lv_nmos d d 0 0}}
+set on_swap  {{xp sg13_hv_pmos b g a vin} {xl sg13_lv_nmos d d 0 0}}
+set levels   {a 0.5 g 3.0 b 3.6 vin 3.6 d 0}
+check source_pmos      {abs([lindex [dict get [gate_stress::worst $on_pmos $levels] hv_vgs] 0] - 0.6) < 1e-12}
+check source_pmos_swap {abs([lindex [dict get [gate_stress::worst $on_swap $levels] hv_vgs] 0] - 0.6) < 1e-12}
+
 # lv devices by their largest terminal pair, drain to body here
 set mixed [concat $pair {{xl sg13_lv_nmos n1 n2 0 0}}]
 set found [gate_stress::worst $mixed {d1 1 g1 2.0 d2 0 g2 0.5 s2 3.6 n1 1.6 n2 0.3}]

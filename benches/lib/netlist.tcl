@@ -181,11 +181,17 @@ proc netlist::raw_last {file} {
     set handle [open $file]
     set text [read $handle]
     close $handle
+    # Sections are cut by index: a non-greedy regexp over a raw file of a
+    # few megabytes took minutes.
+    set start [string first "\nVariables:\n" $text]
+    set split [string first "\nValues:\n" $text]
     if {![regexp {No\. Variables:\s*(\d+)} $text -> count]
         || ![regexp {No\. Points:\s*(\d+)} $text -> points]
-        || ![regexp {\nVariables:\n(.*?)\nValues:\n(.*)$} $text -> header values]} {
+        || $start < 0 || $split < $start} {
         error "$file is not an ASCII raw file"
     }
+    set header [string range $text [expr {$start + 12}] [expr {$split - 1}]]
+    set values [string range $text [expr {$split + 9}] end]
     set names {}
     foreach line [split $header \n] {
         if {[llength $line] != 3} {
