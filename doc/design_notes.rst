@@ -643,3 +643,22 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    VGS above nk, which read 42.28 dB in the same hand run (plain ngspice
    runs of the psr deck). The junctions stay out of the benches and are
    listed in ``signoff/pending``.
+
+11. Gate-stress scan on extracted netlists
+==========================================
+
+11.1 Drain and source swapped by the extraction
+   With sum_drv extracted, the scan read 3.6 V on xnh1 and 3.37 V on a
+   cascode finger (CI run at 6c9b94e, gate_stress at tt_3v3_27C and
+   ff_3v6_105C, 3.6 V). The extracted netlist lists a symmetric
+   device's drain and source in either order, and the scan took the
+   third terminal as the source, so it read gate to drain of an off
+   NMOS whose drain sits at VIN. The source is now the lower of the two
+   terminals for an NMOS and the higher for a PMOS, with tests of both
+   orders. The rows then read 2.84 and 2.86 V at tt and ff, and 3.04 V
+   with VAON absent (signoff sim at 09bdff8).
+11.2 Raw reader took minutes
+   The scan spent 229 s a state reading a 1.3 MB raw file of 7,067
+   vectors, in a non-greedy regexp over the whole file, and the bench
+   took 17 minutes a corner in CI. The sections are now cut by index
+   (0.13 s).

@@ -56,51 +56,55 @@ VAON.
 
 ## 3. Results
 
-Every figure below is a schematic figure (kind models); no block is drawn
-yet. The figures come from `signoff sim` runs of single benches at the
-three corners, each named in the source column by the commit whose
-circuits it ran; the full CI run's verdict is in the closing record of
-this work. Rows marked pending are listed in `signoff/pending` with their
-reason.
+The figures below come from the `.ci/run` of commit 6c9b94e on a clean
+clone (`signoff run`), in which ea, trim_dac, ffa and sum_drv were
+simulated from their extracted layouts and the other blocks from their
+schematics (source "extracted" below). The gate-stress rows come from a
+`signoff sim` run after the scan's reading of symmetric devices was
+mended, at commit 09bdff8. Rows marked pending are
+listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
 |---|---|---|---|---|---|
-| psr_1meg (dB) | >= 30 (stretch 40) | 42.03 | 48.88 | 39.31 | psr, f4137a2 |
-| psr_10k (dB) | >= 50 | 71.45 | 71.49 | 68.10 | psr, f4137a2 |
-| pm_50u (deg) | >= 45 | 70.21 | 74.03 | 72.25 | loop, f4137a2 |
-| pm_5m (deg) | >= 45 | 89.27 | 89.59 | 89.13 | loop, f4137a2 |
-| undershoot (mV) | <= 100 | 72.6 | 61.7 | 90.3 | load_step, 1410fac |
-| cal_error_corners (mV) | <= 8 | 0.87 | 0.74 | 0.96 | cal, f4137a2 |
-| cal_error, 30 samples, worst / mean (mV) | <= 8 (stretch 4) | 1.03 / 0.46 | 1.20 / 0.46 | 1.61 / 0.55 | cal, 1410fac |
-| cal_error_before, 30 samples, worst / mean (mV) | printed | 11.22 / 4.39 | 10.93 / 4.21 | 11.37 / 4.51 | cal, 1410fac |
-| startup (us) | <= 30 | 21.70 | 23.66 | 21.05 | system, fa0e90c |
-| function_tt / function (mV) | <= 12 / 24 | 0.88 | 0.76 | 0.97 | system, fa0e90c |
-| iq (uA) | <= 150 at tt | 147.9 | (131.8) | (159.7) | system, fa0e90c |
-| bias_start (us) | <= 5 | 0.25 | 0.24 | 0.32 | bias_start, 74254ae |
+| psr_1meg (dB) | >= 30 (stretch 40) | 38.89 | 44.16 | 36.32 | extracted, psr, 6c9b94e |
+| psr_10k (dB) | >= 50 | 69.57 | 72.00 | 66.61 | extracted, psr, 6c9b94e |
+| pm_50u (deg) | >= 45 | 71.68 | 75.36 | 74.13 | extracted, loop, 6c9b94e |
+| pm_5m (deg) | >= 45 | 89.34 | 89.63 | 89.24 | extracted, loop, 6c9b94e |
+| undershoot (mV) | <= 100 | 73.4 | 62.3 | 91.3 | extracted, load_step, 6c9b94e |
+| cal_error_corners (mV) | <= 8 | 0.77 | 0.87 | 0.66 | extracted, cal, 6c9b94e |
+| cal_error, 30 samples, worst / mean (mV) | <= 8 (stretch 4) | 1.66 / 0.87 | 2.75 / 0.96 | 1.65 / 0.58 | extracted, cal, 6c9b94e |
+| cal_error_before, 30 samples, worst / mean (mV) | printed | 12.39 / 4.23 | 12.24 / 4.09 | 12.45 / 4.32 | extracted, cal, 6c9b94e |
+| startup (us) | <= 30 | 21.78 | 23.74 | 21.12 | extracted, system, 6c9b94e |
+| function_tt / function (mV) | <= 12 / 24 | 0.81 | 0.91 | 0.69 | extracted, system, 6c9b94e |
+| iq (uA) | <= 150 at tt | 147.8 | (131.8) | (159.7) | extracted, system, 6c9b94e |
+| bias_start (us) | <= 5 | 0.25 | 0.24 | 0.32 | schematic, bias_start, 6c9b94e |
 
 iq is judged at typical only; the other two corners are printed for
-information. The project's own rows are listed below.
+information. The project's own rows are listed below, and each drawn
+block's own row is in section 8 of the design review.
 
 | Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
 |---|---|---|---|---|---|
-| ready_vout (mV) | <= 12 | 0.84 | 0.71 | 0.92 | system, fa0e90c |
-| ready_time (us) | <= 30 | 27.5 | 28.5 | 27.5 | system, fa0e90c |
-| undershoot_hot_low_vin, 2.7 V and 105 C (mV) | <= 100 | (95.2) | 96.1 | 94.5 | load_step, 1410fac |
-| overload_peak at 50 uA / 1 mA / 5 mA (V) | <= 1.32 | 1.199 / 1.199 / 1.199 | 1.199 / 1.199 / 1.199 | 1.199 / 1.199 / 1.199 | overload, 1410fac |
-| trim_lsb at -40 / 27 / 105 C (mV) | <= 0.9 | 0.79 / 0.82 / 0.80 | 0.81 / 0.83 / 0.81 | 0.79 / 0.82 / 0.81 | trim_lsb, f4137a2 |
-| trim_range_low / high, worst (mV) | >= 11 | 12.63 / 11.85 | 12.92 / 12.11 | 12.60 / 11.82 | trim_lsb, f4137a2 |
-| cal_error_other_temp, 30 samples, worst / mean (mV) | <= 8 | 1.51 / 0.68 | 1.83 / 0.80 | 1.95 / 0.55 | cal, 1410fac |
-| cal_code_error (codes) | <= 1 | 1 | 0 | 1 | cal, f4137a2 |
-| cal_op_newton, psr_op_newton, loop_op_newton | 0 | 0 | 0 | 0 | cal, psr, loop, f4137a2 |
-| psr_1meg_mismatch, 30 samples, worst / mean (dB) | >= 30 | 40.89 / 42.27 | | | psr, fa0e90c |
-| bias_gate_headroom, worst of -40 / 27 / 105 C (V) | >= 0.3 | 1.14 | 0.46 | 1.52 | bias_op, 74254ae |
-| gate_stress_hv / vaon_off at 3.6 V (V) | <= 3.3 | 2.90 / 2.90 | | 3.04 / 3.04 | gate_stress, f4137a2 |
-| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 | gate_stress, f4137a2 |
+| ready_vout (mV) | <= 12 | 0.81 | 0.90 | 0.72 | extracted, system, 6c9b94e |
+| ready_time (us) | <= 30 | 27.5 | 28.5 | 27.5 | extracted, system, 6c9b94e |
+| undershoot_hot_low_vin, 2.7 V and 105 C (mV) | <= 100 | | 96.9 | 95.3 | extracted, load_step, 6c9b94e |
+| overload_peak at 50 uA / 1 mA / 5 mA, worst (V) | <= 1.32 | | | 1.1993 | extracted, overload, 6c9b94e |
+| trim_lsb, worst over -40 / 27 / 105 C (mV) | <= 0.9 | | 0.833 | | extracted, trim_lsb, 6c9b94e |
+| trim_range_low / high, worst (mV) | >= 11 | | | 12.60 / 11.82 | extracted, trim_lsb, 6c9b94e |
+| cal_error_other_temp, 30 samples, worst / mean (mV) | <= 8 | 2.14 / 1.03 | 3.39 / 1.06 | 1.62 / 0.68 | extracted, cal, 6c9b94e |
+| cal_code_error (codes) | <= 1 | 0 | 1 | 0 | extracted, cal, 6c9b94e |
+| cal_op_newton, psr_op_newton, loop_op_newton | 0 | 0 | 0 | 0 | extracted, cal, psr, loop, 6c9b94e |
+| psr_1meg_mismatch, 30 samples, worst / mean (dB) | >= 30 | 37.79 / 39.10 | | | extracted, psr, 6c9b94e |
+| bias_gate_headroom, worst (V) | >= 0.3 | | 0.46 | | schematic, bias_op, 6c9b94e |
+| gate_stress_hv / vaon_off at 3.6 V (V) | <= 3.3 | 2.84 / 2.81 | | 2.86 / 3.04 | extracted, gate_stress, 09bdff8 |
+| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 | extracted, gate_stress, 09bdff8 |
 
-The model, logic-bench and flow rows are not built, no block is drawn,
-and no fault is planted yet; each is in `signoff/pending`. The FFA adds
-only 1 to 2 dB of rejection at 1 MHz (design review R22), so psr_1meg at
-ff_3v6_105C misses its stretch aim of 40 dB.
+A blank cell is a corner where the row is not run or, for a row given
+as its worst, not the worst. The model, logic-bench and flow rows are
+not built yet and are in `signoff/pending`. The EA's drawn mirror wiring
+costs about 3 dB of rejection at 1 MHz against its schematic (design
+note 10.9), so psr_1meg misses its stretch aim of 40 dB at tt and ff.
+The FFA adds only 1 to 2 dB at 1 MHz (design review R22).
 
 ## 4. Tools and set-up
 
