@@ -333,6 +333,14 @@ psr from another, of the same circuits).
 5. Gate stress
 ==============
 
+With the four blocks extracted, the scan takes the source of each hv
+device as the lower of its drain and source for an NMOS and the higher
+for a PMOS (design note 11.1). At commit 09bdff8 the worst hv abs(VGS)
+at 3.6 V was 2.84 V at tt and 2.86 V at ff_3v6_105C in the lasting
+states, and 3.04 V at ff with VAON absent; the lv rows read 1.20 and
+1.32 V. The earlier runs below took the schematic's third terminal as
+the source.
+
 ``gate_stress`` powers the core up with static controls in each state,
 lets it settle for 30 us, and reads every MOS device's terminal voltages
 from the last point. The worst figures at VIN 3.6 V are listed below,
@@ -497,8 +505,8 @@ ea, trim_dac, ffa and sum_drv are drawn by Magic Tcl scripts under
 ``layout/`` on the kit's device generators, and ``make layout`` builds
 their GDS under ``build/``. Each has a configuration of kind analog in
 ``signoff/`` with one short row on the block alone, and each passed
-DRC with the kit's deck, LVS and extraction in ``signoff run`` at the
-commit named below. The project's own rule script measured LU.b and the
+DRC with the kit's deck, LVS and extraction in the CI run of commit
+6c9b94e, which gave the figures below. The project's own rule script measured LU.b and the
 wide-metal spacing on each (``make layout-rules``).
 
 .. list-table::
@@ -529,7 +537,7 @@ wide-metal spacing on each (``make layout-rules``).
      - diode's eight fingers symmetric about the transconductor's one,
        mirror ABBA, dummies at the row ends, coupling capacitor in nine
        units
-     - ffa_gm_1meg (>= 6.5 uS): 9.6 / 8.4 / 7.7 uS
+     - ffa_gm_1meg (>= 6.5 uS): 8.8 / 9.6 / 7.7 uS
      - 1.90
    * - sum_drv
      - 49351
