@@ -30,7 +30,6 @@ meas tran v_low    min v(vout) from=30u to=40u
 meas tran v_5m     avg v(vout) from=39u to=40u
 meas tran v_high   max v(vout) from=40u to=50u
 
-
 let undershoot_mv = 1000*(v_before - v_low)
 let overshoot_mv  = 1000*(v_high - v_5m)
 let load_reg_mv   = 1000*(v_before - v_5m)
