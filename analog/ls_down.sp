@@ -12,6 +12,14 @@
 xmip  inb       in_h      vaon      vaon      sg13_hv_pmos w=2u   l=0.5u ng=1
 xmin  inb       in_h      vss       vss       sg13_hv_nmos w=1u   l=0.6u ng=1
 
+* VAON ramping
+* The hv pull-up conducts only once VAON passes its threshold, about
+* 0.7 V at ss and -40 C, while the lv output stage switches from about
+* 0.4 V. Without this coupling inb lagged a 2 us VAON ramp and out rose to
+* 0.43 V, a high BIAS_OK before the bias had started. About 96 fF against
+* inb's 20 fF keeps inb within a fifth of VAON however fast VAON rises.
+xcup  vaon      inb                           cap_cmim     w=8u   l=8u
+
 * VIN absent
 * Holds inb at VAON when VIN is down, so out stays low even if the
 * undriven in_h drifts a little. Its gate sits at about 0.75 VIN on a

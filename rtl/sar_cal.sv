@@ -27,12 +27,11 @@ module sar_cal (
         logic       eq;
         logic       strobe;
         logic       ssrel;
-        logic       ready;
         logic [4:0] trim;
     } controls_t;
 
-    // cal, eq, strobe, ssrel, ready, trim at mid-scale
-    localparam controls_t RESET_STATE = {1'b1, 1'b1, 1'b0, 1'b0, 1'b0, 5'd16};
+    // cal, eq, strobe, ssrel, trim at mid-scale
+    localparam controls_t RESET_STATE = {1'b1, 1'b1, 1'b0, 1'b0, 5'd16};
 
     localparam int BITS        = 5;
     localparam int FIRST_BIT   = 4;
@@ -72,7 +71,6 @@ module sar_cal (
 
         if (step == CAL_OFF)  next.cal = 1'b0;
         if (step == SSREL_ON) next.ssrel = 1'b1;
-        if (step == READY_ON) next.ready = 1'b1;
         return next;
     endfunction
 
@@ -132,6 +130,30 @@ module sar_cal (
         if (!run_n) fall_q <= '0;
         else        fall_q <= advance(state, fall_step, cmp) ^ rise_q;
 
-    assign {cal, eq, strobe, ssrel, ready, trim} = state;
+    assign {cal, eq, strobe, ssrel, trim} = state;
+
+    // -------------------------------------------------------------------------
+    // READY
+    // -------------------------------------------------------------------------
+
+    // READY has a flop of its own, cleared by EN and BIAS_OK directly. While
+    // VAON ramps, the other flops come up in any state and are cleared only
+    // once the synchronisers' reset has passed through run_n, which took
+    // 60 ns at VAON 0.56 V. BIAS_OK is low until the bias runs in every
+    // supply order, so this clear holds even where EN is tied to VAON.
+    // The AND with BIAS_OK holds the pin low below the supply at which the
+    // flop resolves: a NAND's parallel pull-ups keep the inverter after it
+    // low, where a flop's own output drifted to 0.12 V.
+    logic ready_q;
+    logic ready_clear_n;
+
+    assign ready_clear_n = en & bias_ok;
+
+    always_ff @(posedge clk or negedge ready_clear_n)
+        if (!ready_clear_n)              ready_q <= 1'b0;
+        else if (!run_n)                 ready_q <= 1'b0;
+        else if (rise_step == READY_ON)  ready_q <= 1'b1;
+
+    assign ready = ready_q & bias_ok;
 
 endmodule
