@@ -36,6 +36,7 @@ test-own: build/sar_cal.spice layout
 	tclsh tests/test_gate_stress.tcl
 	tclsh tests/test_cal.tcl
 	tclsh tests/test_power_up.tcl
+	tclsh tests/test_margins.tcl
 	$(MAKE) --no-print-directory test-netlist-pins
 	$(MAKE) --no-print-directory logic-sim
 	$(MAKE) --no-print-directory layout-rules-test

@@ -19,7 +19,7 @@ vpgv pgate pg   dc 0 ac 0
 ipgi 0     pgate dc 0 ac 0
 vfbv vfbe  vfb  dc 0 ac 0
 ifbi 0     vfbe dc 0 ac 0
-iload vout 0 50u                ; from_power_up.tcl runs 50u and 5m
+iload vout 0 50u                ; loop.tcl runs 50u and 5m
 
 .option method=gear reltol=1e-4
 
@@ -28,6 +28,8 @@ iload vout 0 50u                ; from_power_up.tcl runs 50u and 5m
 *------------------------------------------------------------------------------
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vin pg pgate vfb vfbe vout xcore.eo_s xcore.xsum.nc vpgv#branch vfbv#branch
 save xcore.eo xcore.fold_a xcore.xea.xp4
 
@@ -46,6 +48,10 @@ echo "ea_pmos_cascode_vds_{$load} = $&vds_pc"
 echo "ea_nmos_cascode_vds_{$load} = $&vds_nc"
 echo "mc_vds_margin_{$load} = $&margin_mc"
 
+* Each break's return ratio goes to a file, from which loop.tcl reads
+* every crossing. A resonance narrower than the 6 % step of 40 points a
+* decade could fall between two samples.
+
 * PG probe
 alter vpgv acmag=1
 alter ipgi acmag=0
@@ -59,13 +65,7 @@ let ix = vpgv#branch
 let ti = ix/(1 - ix)
 let tvp = {$pvolt}.tv
 let t = (tvp*ti - 1)/(tvp + ti + 2)
-let tmag = mag(t)
-let tph = 180/pi*cph(t)
-meas ac ugf_fast when tmag=1 fall=last
-meas ac ph_fast find tph at=ugf_fast
-let pm = 180 + ph_fast
-echo "pm_{$load}_deg = $&pm"
-echo "ugf_fast_{$load}_hz = $&ugf_fast"
+wrdata loop_pg_{$load}.dat t
 alter ipgi acmag=0
 
 * VFB probe
@@ -81,12 +81,10 @@ let ix = vfbv#branch
 let ti = ix/(1 - ix)
 let tvp = {$pvolt}.tv
 let t = (tvp*ti - 1)/(tvp + ti + 2)
+wrdata loop_vfb_{$load}.dat t
 let tmag = mag(t)
-meas ac ugf_slow when tmag=1 fall=1
 let dc_gain_db = db(tmag[0])
 alter ifbi acmag=0
-
-echo "ugf_slow_{$load}_hz = $&ugf_slow"
 echo "slow_loop_gain_10hz_{$load}_db = $&dc_gain_db"
 .endc
 .end
