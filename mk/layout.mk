@@ -13,7 +13,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl scripts/gds_fixup.py
 	@mkdir -p build/layout
-	rm -f build/layout/$*.mag
+	rm -f build/layout/$*.mag build/layout/$*_magic.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    ../../layout/$*.tcl < /dev/null > $*_magic.log 2>&1 \
 	    || { tail -20 $*_magic.log; exit 1; }
