@@ -41,6 +41,8 @@ test-own: build/sar_cal.spice layout
 	$(MAKE) --no-print-directory logic-sim
 	$(MAKE) --no-print-directory layout-rules-test
 	$(MAKE) --no-print-directory layout-rules
+	$(MAKE) --no-print-directory well-rings-test
+	$(MAKE) --no-print-directory well-rings
 
 signoff: build/sar_cal.spice layout
 	@for config in signoff/*.toml; do \

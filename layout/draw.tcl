@@ -233,6 +233,13 @@ proc drawing::port {name x y} {
     uplevel #0 {port make}
 }
 
+# a name on an inner net, which is no port
+proc drawing::net_label {name x y layer} {
+    box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] \
+        [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
 # writes NAME.mag and NAME_magic.gds, and reports Magic's own rule count
 proc drawing::finish {name} {
     select top cell

@@ -369,6 +369,30 @@ dict for {net entries} $channels {
 }
 
 #------------------------------------------------------------------------------
+# Isolated p-well
+#------------------------------------------------------------------------------
+# name, body net, nBuLay ring net, as scripts/well_rings.py checks them
+set isolated_wells {
+    bias_cascode  nbs  vin
+}
+
+# An inner net of the table is named on a device terminal's Metal3 stub,
+# not on the well's tap, so that a tap on the wrong net shows.
+foreach {well body ring} $isolated_wells {
+    foreach net [list $body $ring] {
+        if {$net in $ports} continue
+        foreach t $terminals {
+            lassign $t name x y kind
+            if {$name eq $net && $kind eq "column"} {
+                box $x $y $x $y
+                label $net c m3
+                break
+            }
+        }
+    }
+}
+
+#------------------------------------------------------------------------------
 # Output
 #------------------------------------------------------------------------------
 select top cell

@@ -317,6 +317,22 @@ foreach {net y} $trunk {
 }
 
 #------------------------------------------------------------------------------
+# Isolated p-wells
+#------------------------------------------------------------------------------
+# name, body net, nBuLay ring net, as scripts/well_rings.py checks them
+set isolated_wells {
+    mc            vout   vin
+    cascode       nc     vin
+    cascode_bias  nk     vcasc
+}
+
+# Inner nets of the table are named on their own wiring, away from the
+# wells' taps, so that a tap on the wrong net shows.
+drawing::net_label nc    11.0 25.0 metal4
+drawing::net_label nk    110.0 [dict get $rtop nk] metal3
+drawing::net_label vcasc 0.0 [dict get $trunk vcasc] metal3
+
+#------------------------------------------------------------------------------
 # Ports
 #------------------------------------------------------------------------------
 foreach net {vin vss vout eo_s} {
