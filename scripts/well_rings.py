@@ -1,19 +1,14 @@
 #------------------------------------------------------------------------------
 # well_rings.py  nets and geometry of the isolated p-wells
 #------------------------------------------------------------------------------
-# Run as: klayout -b -r scripts/well_rings.py -rd gds=FILE -rd cell=NAME
-#         -rd table=layout/NAME.tcl
-#
-# Magic's extraction for the kit has no nBuLay junction, and LVS cannot see
-# a ring on the wrong net, so the nets are found here from the GDS: the
-# conductors are joined as in the kit's LVS deck, and the top cell's labels
-# name them. Subcell labels (the generators' D, S and G) are left out.
-#
-# Each well prints one line that Tcl reads as a dict after its first word:
-#   well NAME body NET ring NET w UM l UM aw UM2 pw UM ab UM2 pb UM
-# w and l span the NWell ring and nBuLay together, aw and pw are the
-# isolated p-well (nBuLay inside the ring's hole), and ab and pb the whole
-# n region (nBuLay with its ring), as the kit's isolbox takes them.
+# Conductors are joined as in the kit's LVS deck and named by the top
+# cell's labels alone, since the generators' D, S and G labels sit in
+# subcells. Each well prints one line that Tcl reads as a dict after its
+# first word, lengths in um and areas in um2:
+#   well name NAME body NET ring NET w W l L aw AW pw PW ab AB pb PB
+# w and l span the ring and nBuLay together, aw and pw are the isolated
+# p-well inside the ring, and ab and pb the whole n region, as the kit's
+# isolbox takes them.
 import os
 import re
 import sys
@@ -285,7 +280,7 @@ def main():
                 well["problems"].append(f"body {well['body']} is in no table entry")
         for problem in well["problems"]:
             violations.append(f"violation well {name} at {well['place']}: {problem}")
-        print(f"well {name} body {well['body'] or '-'} ring {well['ring'] or '-'} "
+        print(f"well name {name} body {well['body'] or '-'} ring {well['ring'] or '-'} "
               f"w {well['w']:.3f} l {well['l']:.3f} aw {well['aw']:.4f} pw {well['pw']:.3f} "
               f"ab {well['ab']:.4f} pb {well['pb']:.3f}")
 

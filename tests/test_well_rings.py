@@ -131,8 +131,8 @@ def run(gds, table_path, cell="block"):
     for line in text.splitlines():
         words = line.split()
         if words and words[0] == "well":
-            values = dict(zip(words[2::2], words[3::2]))
-            wells[words[1]] = values
+            values = dict(zip(words[1::2], words[2::2]))
+            wells[values.get("name")] = values
     violations = [line for line in text.splitlines() if line.startswith("violation ")]
     return code, wells, violations
 
@@ -219,6 +219,8 @@ expect_violation("open_ring", well(0, 0, "vout", "vin", closed=False), MC,
 expect_violation("floating_ring", well(0, 0, "vout", None), MC, [["mc", "ring on no labelled net"]])
 expect_violation("untapped_ring", well(0, 0, "vout", "vin", ring_tap=False), MC,
                  [["mc", "ring on no labelled net"]])
+expect_violation("two_holes", well(0, 0, "vout", "vin") + [(NWELL, 1, 14, 19, 15)], MC,
+                 [["mc", "more than one p-well"]])
 expect_violation("ring_shorted", well(0, 0, "vout", "vin") + [("label", "vcasc", -5, 10)], MC,
                  [["mc", "ring net carries vcasc, vin"]])
 
