@@ -5,7 +5,7 @@ namespace eval netlist {
     variable mos_models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}
 
     # kit devices without a MOS gate, and wire estimates
-    variable passives {rppd rsil rhigh cap_cmim cap_rfcmim cparasitic
+    variable passives {rppd rsil rhigh cap_cmim cap_rfcmim cparasitic isolbox
                        pnpmpa npn13g2 npn13g2l npn13g2v dantenna dpantenna}
 }
 
