@@ -44,7 +44,7 @@ test-own: build/sar_cal.spice layout
 	$(MAKE) --no-print-directory well-rings-test
 	$(MAKE) --no-print-directory well-rings
 
-signoff: build/sar_cal.spice layout
+signoff: build/sar_cal.spice layout $(WELL_FILES)
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
