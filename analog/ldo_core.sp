@@ -27,9 +27,9 @@ xsum  vin vss eo_s pg vout ib_sum en_h cal_h sum_drv
 
 * Mc's isolated well in sum_drv (body vout, ring and nBuLay vin)
 * The block's extraction gives no nBuLay junction and signoff refuses an
-* isolbox in a drawn cell, so the junction is placed here. It is sized from
-* the drawn well (make well-rings), since the kit's own area formulas
-* assume a 1.05 um ring.
+* isolbox in a drawn cell, so the junction is placed here. Its sizes are
+* the drawn well's, because the kit's own area formulas assume a 1.05 um
+* ring, and make well-rings holds them to the drawing within 1 %.
 xmcwell vout vin vss isolbox w=97.01u l=34.33u aw=2930.93p pw=250.24u
 +       ab=3330.35p pb=262.68u
 xpass vin pgate vout pass

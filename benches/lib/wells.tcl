@@ -5,8 +5,7 @@ source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval wells {
     variable substrate vss
-    variable keys      {name body ring w l aw pw ab pb}
-    variable lengths   {w l pw pb}
+    variable geometry  {w l aw pw ab pb}
     variable areas     {aw ab}
     variable tolerance 0.01
 }
@@ -41,7 +40,8 @@ proc wells::spice_number {text} {
 # The file is kept only when the check passed, so violations or a count
 # that disagrees with the well lines mean a garbled file.
 proc wells::rings {path} {
-    variable keys
+    variable geometry
+    set keys [concat {name body ring} $geometry]
     set result {}
     set count ""
     set violations ""
@@ -65,7 +65,7 @@ proc wells::rings {path} {
         if {[dict size $well] != [llength $keys]} {
             error "$path: well line with unknown or repeated keys: $line"
         }
-        foreach key [lrange $keys 3 end] {
+        foreach key $geometry {
             set value [dict get $well $key]
             if {![string is double -strict $value] || $value <= 0} {
                 error "$path: $key is not a positive number: $line"
@@ -156,12 +156,15 @@ proc wells::inner {wells ports} {
     return $result
 }
 
-# The kit's isolbox (isolated p-well, ring and nBuLay, substrate), given
-# the drawn areas and perimeters: its own formulas assume a 1.05 um ring.
+# The kit's isolbox (isolated p-well, ring and nBuLay, substrate) is
+# given the drawn areas and perimeters, because its own formulas assume a
+# 1.05 um ring.
 proc wells::isolbox_line {well substrate} {
+    variable geometry
+    variable areas
     set line "xwell_[dict get $well name] [dict get $well body] [dict get $well ring] $substrate isolbox"
-    foreach key {w l aw pw ab pb} {
-        set unit [expr {$key in $wells::areas ? "p" : "u"}]
+    foreach key $geometry {
+        set unit [expr {$key in $areas ? "p" : "u"}]
         append line " $key=[dict get $well $key]$unit"
     }
     return $line
@@ -309,8 +312,9 @@ proc wells::instance_map {text cell block ports} {
 # tolerance of the drawn geometry, and every isolbox in cell must be one
 # of those. blocks is {block {ports wells} ...}. Returns the count.
 proc wells::check_core {text cell blocks substrate} {
-    variable tolerance
+    variable geometry
     variable areas
+    variable tolerance
     set boxes [isolboxes $text $cell]
     set used {}
     dict for {block entry} $blocks {
@@ -334,7 +338,7 @@ proc wells::check_core {text cell blocks substrate} {
                     [dict get $well name], not one"
             }
             lassign [lindex $matches 0] name nodes params
-            foreach key {w l aw pw ab pb} {
+            foreach key $geometry {
                 if {![dict exists $params $key]} {
                     error "$cell: $name gives no $key"
                 }
