@@ -24,6 +24,8 @@ xss  vin vss cal_h cal_hb ssrel_hb ss softstart
 * pass path
 xffa  vin vss ib_ffa pg cal_h ffa
 xsum  vin vss eo_s pg vout ib_sum en_h cal_h sum_drv
+xpass vin pgate vout pass
+xdiv  vout vfb vss divider
 
 * Mc's isolated well in sum_drv (body vout, ring and nBuLay vin)
 * The block's extraction gives no nBuLay junction and signoff refuses an
@@ -32,8 +34,6 @@ xsum  vin vss eo_s pg vout ib_sum en_h cal_h sum_drv
 * ring, and make well-rings holds them to the drawing within 1 %.
 xmcwell vout vin vss isolbox w=97.01u l=34.33u aw=2930.93p pw=250.24u
 +       ab=3330.35p pb=262.68u
-xpass vin pgate vout pass
-xdiv  vout vfb vss divider
 
 * offset read-out
 xcmp  vin vss eo mir strobe_h cal_h en_h cal_hb en_hb cmp_h comparator
