@@ -4,6 +4,7 @@
 # make        synthesises the logic and runs the whole regulator at typical
 # make test   own tests, then signoff on every configuration in signoff/
 # make layout draws the blocks of mk/layout.mk under build/layout
+# make merged the drawn blocks' extractions with parallel fingers merged
 
 CONFIG  := signoff/tomtit_rail.toml
 TYPICAL := tt_3v3_27C
@@ -12,7 +13,7 @@ SIGNOFF ?= signoff
 RECORDS   := benches/records.toml
 CROSSINGS := ss_2v7_105C,ff_3v6_m40C,ff_2v7_105C,tt_2v7_27C,ss_bcs_2v7_m40C,ff_wcs_3v6_105C
 
-.PHONY: all typical test test-own signoff crossings power-up clean
+.PHONY: all typical test test-own signoff crossings power-up merge-record clean
 
 all: typical
 
@@ -23,7 +24,7 @@ include mk/layout_rules.mk
 #------------------------------------------------------------------------------
 # Whole circuit at typical
 #------------------------------------------------------------------------------
-typical: build/sar_cal.spice
+typical: build/sar_cal.spice merged
 	$(SIGNOFF) sim $(CONFIG) system --corner $(TYPICAL)
 
 #------------------------------------------------------------------------------
@@ -31,8 +32,9 @@ typical: build/sar_cal.spice
 #------------------------------------------------------------------------------
 test: test-own signoff
 
-test-own: build/sar_cal.spice layout
+test-own: build/sar_cal.spice layout merged
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_merge.tcl
 	tclsh tests/test_gate_stress.tcl
 	tclsh tests/test_cal.tcl
 	tclsh tests/test_power_up.tcl
@@ -41,7 +43,7 @@ test-own: build/sar_cal.spice layout
 	$(MAKE) --no-print-directory layout-rules-test
 	$(MAKE) --no-print-directory layout-rules
 
-signoff: build/sar_cal.spice layout
+signoff: build/sar_cal.spice layout merged
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
@@ -54,15 +56,21 @@ signoff: build/sar_cal.spice layout
 # Records kept out of CI
 #------------------------------------------------------------------------------
 # Each block's shortest bench at the crossings of the specification's
-# ranges, and the whole circuit powered up in both supply orders.
-crossings: build/sar_cal.spice
+# ranges, the whole circuit powered up in both supply orders, and the
+# merged netlists against Magic's.
+crossings: build/sar_cal.spice merged
 	$(SIGNOFF) sim $(RECORDS) psr loop load_step overload bias_start bias_op trim_lsb cal \
 	    --corner $(CROSSINGS) --samples 0 -j 8 --out build/signoff/crossings
 
-power-up: build/sar_cal.spice
+power-up: build/sar_cal.spice merged
 	$(SIGNOFF) sim $(RECORDS) power_up --corner $(TYPICAL) --out build/signoff/power_up_vin
 	$(SIGNOFF) sim $(RECORDS) power_up --corner $(TYPICAL) --at vaon_delay=10u \
 	    --at vin_rise=2u --out build/signoff/power_up_vaon
+
+# Undershoot on the merged netlists against Magic's finger by finger
+merge-record: build/sar_cal.spice merged
+	tclsh scripts/merge_record.tcl $(CONFIG) load_step undershoot $(TYPICAL) \
+	    build/signoff/merge_record
 
 clean:
 	rm -rf build

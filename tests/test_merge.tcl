@@ -3,6 +3,7 @@
 #------------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts merge_fingers.tcl]
+source [file join $root scripts merge_record.tcl]
 source [file join $root tests lib check.tcl]
 
 set cases  [file join $root tests cases]
@@ -115,5 +116,25 @@ foreach {name source} [list missing [file join $cases absent.spice] \
     check cli_${name}_none {![file exists $target] && ![file exists $target.partial]}
 }
 check cli_arguments   {[catch {exec tclsh $script [file join $cases merge_fingers.spice]}] == 1}
+
+#------------------------------------------------------------------------------
+# Record
+#------------------------------------------------------------------------------
+set values [merge::read_text [file join $cases merge_values.csv]]
+check record_row      {[record::figure $values undershoot tt_3v3_27C] eq {73.373 mV}}
+check record_place    {[lindex [record::figure $values undershoot_hot_low_vin "tt_3v3_27C temp=105 vdd=2.7"] 0] == 96.016}
+must_fail record_none {record::figure $values undershoot ss_2v7_m40C}
+must_fail record_twice {record::figure "$values\nundershoot,tt_3v3_27C,73.1,mV,schematic" undershoot tt_3v3_27C}
+must_fail record_nan  {record::figure [string map {73.373 nan} $values] undershoot tt_3v3_27C}
+must_fail record_text {record::figure [string map {73.373 low} $values] undershoot tt_3v3_27C}
+must_fail record_head {record::figure [join [lrange [split $values \n] 1 end] \n] undershoot tt_3v3_27C}
+must_fail record_line {record::figure "$values\nundershoot,tt" undershoot tt_3v3_27C}
+
+lassign [record::compare 73.373 73.371] difference within
+check record_close    {[near $difference 0.002 1e-9] && $within}
+lassign [record::compare 73.371 73.373] difference within
+check record_sign     {[near $difference -0.002 1e-9] && $within}
+check record_far_up   {![lindex [record::compare 73.50 73.37] 1]}
+check record_far_down {![lindex [record::compare 73.37 73.50] 1]}
 
 summary
