@@ -45,13 +45,21 @@ iload  vload 0 pwl(0 0 37u 0 37.1u 0.95m 42u 0.95m 42.1u 4.95m 47u 4.95m 47.1u 0
 * at tt_3v3_27C; with 1 fF it still stopped.
 .option cshunt=1e-14
 
+* Each clock edge took about 100 time points, set by the truncation error
+* of the logic's device charges against the 0.01 pC default floor, and
+* the 104 edges set the run time. A 0.1 pC floor halves the points per
+* edge, and the 50 ns step cap lets the quiet half-periods pass in ten
+* steps. The figures agreed with a 5 ns cap and the default floor within
+* 0.03 us and 0.1 uV, in half the time.
+.option chgtol=1e-13
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save vout vin en ready xdut.eq xdut.strobe xdut.cal vvin#branch vsense#branch
-tran 5n 52u uic
+tran 5n 52u 0 50n uic
 let vout_v         = v(vout)
 let en_v           = v(en)
 let ready_v        = v(ready)
