@@ -49,8 +49,9 @@ iload  vload 0 pwl(0 0 37u 0 37.1u 0.95m 42u 0.95m 42.1u 4.95m 47u 4.95m 47.1u 0
 * of the logic's device charges against the 0.01 pC default floor, and
 * the 104 edges set the run time. A 0.1 pC floor halves the points per
 * edge, and the 50 ns step cap lets the quiet half-periods pass in ten
-* steps. The figures agreed with a 5 ns cap and the default floor within
-* 0.03 us, 0.1 uV and 0.1 uA at the three corners, in half the time.
+* steps. At tt_3v3_27C and ss_2v7_m40C the figures agreed with those of
+* a 5 ns cap and the default floor within 0.03 us, 0.1 uV and 0.1 uA, in
+* half the time.
 .option chgtol=1e-13
 
 .control
