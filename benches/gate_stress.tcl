@@ -14,24 +14,70 @@ namespace eval gate_stress {
         vaon_off {vaon 0 en 0 cal 0 eq 0 ssrel 0 load 24k}
         reg_50u  {vaon 1 en 1 cal 0 eq 0 ssrel 1 load 24k}
         reg_5m   {vaon 1 en 1 cal 0 eq 0 ssrel 1 load 240}
+        cal      {vaon 1 en 1 cal 1 eq 1 ssrel 0 load 24k}
     }
 
     # The specification's lasting states. VAON absent with VIN up is
-    # printed on its own.
+    # printed on its own. The search holds CAL high for about 10 us a
+    # power-up, so its state is printed for information only.
     variable lasting {en_low reg_50u reg_5m}
 
     # settled state read over the last half microsecond
     variable stop_us 30
 }
 
-# Worst stress of each device class at one set of node voltages:
-# hv devices by |VGS|, lv devices by the largest voltage between any two
-# of their terminals. Returns a dict of class -> {volts device}.
-# An extracted netlist lists a symmetric device's drain and source in
-# either order, so the source is taken as the lower of the two for an
-# NMOS and the higher for a PMOS, as it is in the silicon.
+# Stress of one device and the terminal pair that sets it. An hv device
+# counts gate to source and gate to drain, and gate to body only in
+# accumulation (NMOS body above its gate, PMOS gate above its body); in
+# depletion or inversion the channel and its depletion layer take part
+# of the gate-body voltage. An lv device counts its largest terminal
+# pair. An extracted netlist lists a symmetric device's drain and source
+# in either order, so the source is the lower of the two for an NMOS and
+# the higher for a PMOS, as in the silicon.
+proc gate_stress::device_stress {model vd vg vs vb} {
+    switch -glob -- $model {
+        sg13_*_nmos { set source [expr {min($vd, $vs)}]; set drain [expr {max($vd, $vs)}] }
+        sg13_*_pmos { set source [expr {max($vd, $vs)}]; set drain [expr {min($vd, $vs)}] }
+        default     { error "unknown device model $model" }
+    }
+    switch -glob -- $model {
+        sg13_hv_nmos {
+            set pairs [list gate-source [expr {abs($vg - $source)}] \
+                            gate-drain  [expr {abs($vg - $drain)}]]
+            if {$vb > $vg} {
+                lappend pairs gate-body [expr {$vb - $vg}]
+            }
+        }
+        sg13_hv_pmos {
+            set pairs [list gate-source [expr {abs($vg - $source)}] \
+                            gate-drain  [expr {abs($vg - $drain)}]]
+            if {$vg > $vb} {
+                lappend pairs gate-body [expr {$vg - $vb}]
+            }
+        }
+        sg13_lv_* {
+            set pairs [list gate-source  [expr {abs($vg - $source)}] \
+                            gate-drain   [expr {abs($vg - $drain)}] \
+                            gate-body    [expr {abs($vg - $vb)}] \
+                            drain-source [expr {abs($drain - $source)}] \
+                            drain-body   [expr {abs($drain - $vb)}] \
+                            source-body  [expr {abs($source - $vb)}]]
+        }
+        default { error "unknown device model $model" }
+    }
+    set worst {-1 none}
+    foreach {pair volts} $pairs {
+        if {$volts > [lindex $worst 0]} {
+            set worst [list $volts $pair]
+        }
+    }
+    return $worst
+}
+
+# Worst stress of each device class at one set of node voltages.
+# Returns a dict of class -> {volts device pair}.
 proc gate_stress::worst {devices voltages} {
-    set worst [dict create hv_vgs {-1 none} lv_pair {-1 none}]
+    set worst [dict create hv_gate {-1 none none} lv_pair {-1 none none}]
     foreach device $devices {
         lassign $device path model drain gate source body
         set volts {}
@@ -44,27 +90,17 @@ proc gate_stress::worst {devices voltages} {
                 error "no voltage for node $node of $path"
             }
         }
-        lassign $volts vd vg vs vb
-        if {[string match sg13_hv_nmos $model]} {
-            set class hv_vgs
-            set stress [expr {abs($vg - min($vd, $vs))}]
-        } elseif {[string match sg13_hv_pmos $model]} {
-            set class hv_vgs
-            set stress [expr {abs($vg - max($vd, $vs))}]
-        } elseif {[string match sg13_lv_* $model]} {
-            set class lv_pair
-            set stress 0.0
-            foreach {a b} [list $vd $vg $vd $vs $vd $vb $vg $vs $vg $vb $vs $vb] {
-                set stress [expr {max($stress, abs($a - $b))}]
-            }
-        } else {
-            error "$path: unknown device model $model"
+        switch -glob -- $model {
+            sg13_hv_* { set class hv_gate }
+            sg13_lv_* { set class lv_pair }
+            default   { error "$path: unknown device model $model" }
         }
+        lassign [device_stress $model {*}$volts] stress pair
         if {$stress > [lindex [dict get $worst $class] 0]} {
-            dict set worst $class [list $stress $path]
+            dict set worst $class [list $stress $path $pair]
         }
     }
-    foreach class {hv_vgs lv_pair} {
+    foreach class {hv_gate lv_pair} {
         if {[lindex [dict get $worst $class] 0] < 0} {
             error "no $class device was found"
         }
@@ -133,25 +169,25 @@ proc gate_stress::main {} {
     ngspice::init $dir
     set devices [core_devices]
 
-    set overall [dict create hv_vgs {-1 none none} lv_pair {-1 none none}]
+    set overall [dict create hv_gate {-1 none none none} lv_pair {-1 none none none}]
     foreach {name levels} $states {
         set handle [open [file join $dir $name.sp] w]
         puts $handle [deck $name $levels]
         close $handle
         ngspice::run $dir $name.sp $name.log
         set found [worst $devices [netlist::raw_last [file join $dir $name.raw]]]
-        foreach class {hv_vgs lv_pair} {
-            lassign [dict get $found $class] volts device
-            puts "worst $class in $name: $device"
+        foreach class {hv_gate lv_pair} {
+            lassign [dict get $found $class] volts device pair
+            puts "worst $class in $name: $device, $pair"
             puts "${class}_${name}_v = [format %.4f $volts]"
             if {$name in $lasting && $volts > [lindex [dict get $overall $class] 0]} {
-                dict set overall $class [list $volts $device $name]
+                dict set overall $class [list $volts $device $pair $name]
             }
         }
     }
-    foreach class {hv_vgs lv_pair} {
-        lassign [dict get $overall $class] volts device state
-        puts "worst $class in a lasting state: $device in $state"
+    foreach class {hv_gate lv_pair} {
+        lassign [dict get $overall $class] volts device pair state
+        puts "worst $class in a lasting state: $device, $pair, in $state"
         puts "${class}_max_v = [format %.4f $volts]"
     }
 }

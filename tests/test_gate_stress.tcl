@@ -41,34 +41,90 @@ set pair {
 set low_first  {d1 1 g1 2.0 d2 0 g2 0.5 s2 3.6}
 set high_first {d1 1 g1 3.5 d2 0 g2 1.0 s2 3.6}
 set found [gate_stress::worst $pair $low_first]
-check worst_b      {[dict get $found hv_vgs] eq {3.1 xb}}
+check worst_b      {[dict get $found hv_gate] eq {3.1 xb gate-source}}
 set found [gate_stress::worst $pair $high_first]
-check worst_a      {[dict get $found hv_vgs] eq {3.5 xa}}
+check worst_a      {[dict get $found hv_gate] eq {3.5 xa gate-source}}
 
 # a source above the gate counts as much as a gate above the source
 set found [gate_stress::worst {{xc sg13_hv_pmos d g s s} {xl sg13_lv_nmos d d 0 0}} {d 0 g 0.2 s 3.5}]
-check worst_sign   {abs([lindex [dict get $found hv_vgs] 0] - 3.3) < 1e-12}
+check worst_sign   {abs([lindex [dict get $found hv_gate] 0] - 3.3) < 1e-12}
 
 # drain and source in either order, as an extraction lists them
 set off_nmos {{xn sg13_hv_nmos hg cal nh 0} {xl sg13_lv_nmos d d 0 0}}
 set off_swap {{xn sg13_hv_nmos nh cal hg 0} {xl sg13_lv_nmos d d 0 0}}
-set levels   {hg 3.6 cal 0.0 nh 0.2 d 0}
-check source_nmos      {abs([lindex [dict get [gate_stress::worst $off_nmos $levels] hv_vgs] 0] - 0.2) < 1e-12}
-check source_nmos_swap {abs([lindex [dict get [gate_stress::worst $off_swap $levels] hv_vgs] 0] - 0.2) < 1e-12}
+set levels   {hg 3.0 cal 0.0 nh 0.2 d 0}
+foreach {name devices} [list source_nmos $off_nmos source_nmos_swap $off_swap] {
+    lassign [dict get [gate_stress::worst $devices $levels] hv_gate] volts device which
+    check $name {[near $volts 3.0 1e-12] && $which eq "gate-drain"}
+}
 set on_pmos  {{xp sg13_hv_pmos a g b vin} {xl sg13_lv_nmos d d 0 0}}
 set on_swap  {{xp sg13_hv_pmos b g a vin} {xl sg13_lv_nmos d d 0 0}}
+set levels   {a 2.0 g 3.0 b 3.6 vin 3.6 d 0}
+foreach {name devices} [list source_pmos $on_pmos source_pmos_swap $on_swap] {
+    lassign [dict get [gate_stress::worst $devices $levels] hv_gate] volts device which
+    check $name {[near $volts 1.0 1e-12] && $which eq "gate-drain"}
+}
 set levels   {a 0.5 g 3.0 b 3.6 vin 3.6 d 0}
-check source_pmos      {abs([lindex [dict get [gate_stress::worst $on_pmos $levels] hv_vgs] 0] - 0.6) < 1e-12}
-check source_pmos_swap {abs([lindex [dict get [gate_stress::worst $on_swap $levels] hv_vgs] 0] - 0.6) < 1e-12}
+lassign [dict get [gate_stress::worst $on_swap $levels] hv_gate] volts device which
+check source_pmos_gs {[near $volts 2.5 1e-12] && $which eq "gate-drain"}
+
+#------------------------------------------------------------------------------
+# gate to drain, as in an off switch whose drain sits at VIN
+#------------------------------------------------------------------------------
+set hold_off {{xnh1 sg13_hv_nmos hg cal_h nh 0} {xl sg13_lv_nmos d d 0 0}}
+lassign [dict get [gate_stress::worst $hold_off {hg 3.6 cal_h 0 nh 0.05 d 0}] hv_gate] volts device which
+check gd_nmos      {[near $volts 3.6 1e-12] && $device eq "xnh1" && $which eq "gate-drain"}
+set park_pmos {{xp sg13_hv_pmos vin g x vin} {xl sg13_lv_nmos d d 0 0}}
+lassign [dict get [gate_stress::worst $park_pmos {vin 3.6 g 3.4 x 0.1 d 0}] hv_gate] volts device which
+check gd_pmos      {[near $volts 3.3 1e-12] && $which eq "gate-drain"}
+
+# the worse of gate-source and gate-drain, in both orders
+set two {{xg sg13_hv_nmos hi g1 0 0} {xd sg13_hv_nmos hi g2 0 0} {xl sg13_lv_nmos d d 0 0}}
+set found [gate_stress::worst $two {hi 3.6 g1 0.2 g2 3.0 d 0}]
+check gd_first     {[dict get $found hv_gate] eq {3.4 xg gate-drain}}
+set found [gate_stress::worst $two {hi 3.6 g1 3.0 g2 0.1 d 0}]
+check gd_second    {[dict get $found hv_gate] eq {3.5 xd gate-drain}}
+set found [gate_stress::worst $two {hi 1.0 g1 3.2 g2 0.5 d 0}]
+check gs_over_gd   {[dict get $found hv_gate] eq {3.2 xg gate-source}}
+
+#------------------------------------------------------------------------------
+# gate to body in accumulation only
+#------------------------------------------------------------------------------
+# NMOS whose body sits above its gate
+set nacc {{xn sg13_hv_nmos d g s b} {xl sg13_lv_nmos z z 0 0}}
+lassign [dict get [gate_stress::worst $nacc {d 1.0 g 0.2 s 1.0 b 3.6 z 0}] hv_gate] volts device which
+check acc_nmos     {[near $volts 3.4 1e-12] && $which eq "gate-body"}
+
+# PMOS whose gate sits above its body
+set pacc {{xp sg13_hv_pmos d g s b} {xl sg13_lv_nmos z z 0 0}}
+lassign [dict get [gate_stress::worst $pacc {d 2.0 g 3.6 s 2.0 b 0.1 z 0}] hv_gate] volts device which
+check acc_pmos     {[near $volts 3.5 1e-12] && $which eq "gate-body"}
+
+# depletion: a PMOS with its body on VIN and gate low, an NMOS with its
+# body low and gate high; gate to body is not counted
+lassign [dict get [gate_stress::worst $pacc {d 0.5 g 0.4 s 0.5 b 3.6 z 0}] hv_gate] volts device which
+check dep_pmos     {[near $volts 0.1 1e-12] && $which ne "gate-body"}
+lassign [dict get [gate_stress::worst $nacc {d 3.5 g 3.6 s 3.5 b 0 z 0}] hv_gate] volts device which
+check dep_nmos     {[near $volts 0.1 1e-12] && $which ne "gate-body"}
+
+# accumulation against gate-drain, in both orders
+set mixed_hv {{xa sg13_hv_nmos d1 g1 s1 b1} {xb sg13_hv_pmos d2 g2 s2 b2} {xl sg13_lv_nmos z z 0 0}}
+set found [gate_stress::worst $mixed_hv {d1 0.5 g1 0 s1 0.5 b1 3.4 d2 0 g2 3.6 s2 0.3 b2 3.6 z 0}]
+check acc_before_gd {[dict get $found hv_gate] eq {3.6 xb gate-drain}}
+set found [gate_stress::worst $mixed_hv {d1 0.5 g1 0 s1 0.5 b1 3.5 d2 0 g2 3.2 s2 0 b2 3.6 z 0}]
+check acc_after_gd  {[dict get $found hv_gate] eq {3.5 xa gate-body}}
 
 # lv devices by their largest terminal pair, drain to body here
 set mixed [concat $pair {{xl sg13_lv_nmos n1 n2 0 0}}]
 set found [gate_stress::worst $mixed {d1 1 g1 2.0 d2 0 g2 0.5 s2 3.6 n1 1.6 n2 0.3}]
-check worst_lv     {[dict get $found lv_pair] eq {1.6 xl}}
+check worst_lv     {[dict get $found lv_pair] eq {1.6 xl drain-source}}
 set found [gate_stress::worst $mixed {d1 1.7 g1 2.0 d2 0 g2 0.5 s2 3.6 n1 1.6 n2 0.3}]
-check worst_lv_b   {[dict get $found lv_pair] eq {1.7 xs}}
-must_fail worst_no_lv   {gate_stress::worst [lrange $pair 0 1] $low_first}
-must_fail worst_no_node {gate_stress::worst $mixed $low_first}
+check worst_lv_b   {[dict get $found lv_pair] eq {1.7 xs gate-source}}
+must_fail worst_no_lv    {gate_stress::worst [lrange $pair 0 1] $low_first}
+must_fail worst_no_hv    {gate_stress::worst [lrange $pair 2 2] $low_first}
+must_fail worst_no_node  {gate_stress::worst $mixed $low_first}
+must_fail worst_model    {gate_stress::worst {{xq sg13_hv_nfet a b 0 0}} {a 1 b 1}}
+must_fail worst_garbled  {gate_stress::worst $pair {d1 1 g1 high d2 0 g2 0.5 s2 3.6}}
 
 #------------------------------------------------------------------------------
 # raw file: good, truncated and missing
