@@ -19,10 +19,21 @@ xrpu6    rp6    rp7    vss    rppd w=0.5u l=385u
 xrpu7    rp7    rp8    vss    rppd w=0.5u l=385u
 xrpu8    rp8    rp9    vss    rppd w=0.5u l=385u
 xrpu9    rp9    gate   vss    rppd w=0.5u l=385u
-xncal    gate   cal_h  mid    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+xncc     gate   vin    gc     vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+xncal    gc     cal_h  mid    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 xnen     mid    en_h   bias   vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 xnbias   bias   bias   vss    vss  sg13_hv_nmos w=1u   l=2u   ng=1
-xhead    vdd    gate   vin    vin  sg13_hv_pmos w=4u   l=0.5u ng=2
+xhead    hd     gate   vin    vin  sg13_hv_pmos w=4u   l=0.5u ng=2
+xhcas    vdd    sb     hd     vin  sg13_hv_pmos w=4u   l=0.5u ng=2
+
+* ---------------------------------------------------------------- cascode gates
+* Outside calibration the header's gate sits at VIN and the headed
+* supply at VSS. The cascodes keep the header's drain above sb, a third
+* of VIN, and xncal's drain a threshold below VIN, so neither gate holds
+* more than 3.3 V to its drain. Three long diodes set sb for about 0.1 uA.
+xst1     sa     sa     vin    vin  sg13_hv_pmos w=0.5u l=40u  ng=1
+xst2     sb     sb     sa     sa   sg13_hv_pmos w=0.5u l=40u  ng=1
+xst3     vss    vss    sb     sb   sg13_hv_pmos w=0.5u l=40u  ng=1
 
 * supply bleed
 * Either control low drains the headed supply to about one threshold, so no

@@ -11,8 +11,11 @@ xcss ss vss cap_cmim w=75u l=75u
 * park high while calibrating
 * A follower from VIN puts ss near cal_h - 0.8 V, well above the pair's
 * common source, so the VREF device alone sets the input while the
-* offset is read.
-xmpk vin cal_h ss vss sg13_hv_nmos w=2u l=0.6u ng=1
+* offset is read. Its cascode, gate on VIN, holds the follower's drain
+* a threshold below VIN, so the follower's gate on cal_h at 0 never sees
+* more than 3.3 V to its drain after calibration or without VAON.
+xmpc vin vin   npk vss sg13_hv_nmos w=2u l=0.6u ng=1
+xmpk npk cal_h ss  vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * end-of-ramp clamp, about 2.7 V at 1 uA
 * Gives ss a DC level once the ramp is done (the operating point would

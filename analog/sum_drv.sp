@@ -87,10 +87,13 @@ xcc8 eo_s vss cap_cmim w=27.3u l=27.3u
 
 * PG hold-off to VIN, only while CAL_H and EN_H
 * A resistor pull-up keeps the hold-off gate at VIN in both lasting
-* states; it draws current only during calibration.
+* states; it draws current only during calibration. The cascode's gate
+* on xa, one diode below VIN, keeps xnh1's drain under 3.3 V above its
+* gate when cal_h is low, with or without VAON.
 xmho pg  hg   vin vin sg13_hv_pmos w=10u l=0.5u ng=1
 xrho vin hg   vss rppd w=0.5u l=385u
-xnh1 hg  cal_h nh vss sg13_hv_nmos w=2u l=0.6u ng=1
+xnhc hg  xa    hk vss sg13_hv_nmos w=2u l=0.6u ng=1
+xnh1 hk  cal_h nh vss sg13_hv_nmos w=2u l=0.6u ng=1
 xnh2 nh  en_h vss vss sg13_hv_nmos w=2u l=0.6u ng=1
 
 * eo_s pull-down while EN_H is low

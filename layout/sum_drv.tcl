@@ -165,26 +165,31 @@ set small {
     xmcl  116 0.5 0.5 eo_s  vout eo_s
     xmpo  120 2   1   eo_s  vss  xen
     xmxn  124 1   0.6 xen   vss  en_h
-    xnh1  128 2   0.6 hg    nh   cal_h
-    xnh2  132 2   0.6 nh    vss  en_h
+    xnhc  128 2   0.6 hg    hk   xa
+    xnh1  132 2   0.6 hk    nh   cal_h
+    xnh2  136 2   0.6 nh    vss  en_h
 }
-set ntop    {vss -1.0 vpark 0.0 eo_s 1.0 vout 2.0 xen 3.0 hg 4.0 nh 5.0}
-set nbottom {vpark -15.5 cal_h -16.5 eo_s -17.5 xen -18.5 en_h -19.5}
+set ntop    {vss -1.0 vpark 0.0 eo_s 1.0 vout 2.0 xen 3.0 hg 4.0 nh 5.0 hk 6.0}
+set nbottom {vpark -15.5 cal_h -16.5 eo_s -17.5 xen -18.5 en_h -19.5 xa -20.5}
 foreach {name x w l drain source gate} $small {
     drawing::wired_mos sg13_hv_nmos $name $x $yn $w $l \
         [dict get $ntop $drain] [dict get $ntop $source] [dict get $nbottom $gate]
 }
-drawing::ptap_ring 101.0 -14.3 135.0 -2.0
+drawing::ptap_ring 101.0 -14.3 139.0 -2.0
 drawing::ring_to_bus 101.0 -2.0 [dict get $ntop vss]
 
-# drops to the trunks, one per net
-set drops {vss 137.0 vpark 138.5 eo_s 140.0 vout 141.5 xen 143.0 hg 144.5
-           cal_h 146.0 en_h 147.5}
+# drops to the trunks, one per net; the cascode's gate rises to xa
+set drops {vss 141.0 vpark 142.5 eo_s 144.0 vout 145.5 xen 147.0 hg 148.5
+           cal_h 150.0 en_h 151.5}
 foreach {net y} $ntop {
-    if {$net ne "nh"} { wire $y 101.0 [dict get $drops $net] }
+    if {$net ni {nh hk}} { wire $y 101.0 [dict get $drops $net] }
 }
-wire [dict get $ntop nh] 101.0 134.0
-foreach {net y} $nbottom { wire $y 101.0 [dict get $drops $net] }
+wire [dict get $ntop nh] 101.0 138.0
+wire [dict get $ntop hk] 101.0 138.0
+foreach {net y} $nbottom {
+    if {$net ne "xa"} { wire $y 101.0 [dict get $drops $net] }
+}
+wire [dict get $nbottom xa] 101.0 153.9
 foreach {net x} $drops {
     set ys [list [dict get $trunk $net]]
     if {[dict exists $ntop $net]}    { lappend ys [dict get $ntop $net] }
@@ -234,6 +239,7 @@ foreach {net y} [concat $qtop $qbottom] {
 foreach {net x} $joins {
     drawing::column $x 0.8 [list [dict get $qtop $net] [dict get $qbottom $net]]
 }
+drawing::column 153.5 0.8 [list [dict get $nbottom xa] [dict get $qbottom xa]]
 foreach {net x} $drops {
     set ys [list [dict get $trunk $net]]
     if {[dict exists $qtop $net]}    { lappend ys [dict get $qtop $net] }
@@ -308,8 +314,8 @@ drawing::column [dict get $column bias] 0.8 {-25.7 -16.5}
 foreach {net y} $trunk {
     set x1 [expr {[dict exists $column $net] ? [dict get $column $net] - 0.5 : 100.0}]
     set x2 {}
-    foreach {name x} {vin 204.9 vss 209.4 vout 203.4 eo_s 140.4 vcasc 167.4 pd 199.4
-                      hg 206.4 vpark 196.4 xen 197.9 cal_h 146.4 en_h 147.9} {
+    foreach {name x} {vin 204.9 vss 209.4 vout 203.4 eo_s 144.4 vcasc 167.4 pd 199.4
+                      hg 206.4 vpark 196.4 xen 197.9 cal_h 150.4 en_h 151.9} {
         if {$name eq $net} { set x2 $x }
     }
     if {$net eq "pd" || $net eq "hg"} { set x1 61.5 }
