@@ -99,4 +99,17 @@ xno2  oa        en_h      bias_ok_h vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xno3  bias_ok_h yb        vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xno4  bias_ok_h en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
+* ------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------
+* Estimates at 0.075 fF/um of Metal2, remove once drawn
+xwpb  pb        vss       cparasitic   c=11f                                    ; 150 um
+xwpc  pcas      vss       cparasitic   c=9f                                     ; 120 um
+xwnb  nb        vss       cparasitic   c=4.5f                                   ; 60 um
+xweb  en_b      vss       cparasitic   c=7.5f                                   ; 100 um
+xwvr  vr        vss       cparasitic   c=2.3f                                   ; 30 um
+xwsrc src       vss       cparasitic   c=2.3f                                   ; 30 um
+xwres res       vss       cparasitic   c=1.5f                                   ; 20 um
+xwck  ck        vss       cparasitic   c=1.5f                                   ; 20 um
+
 .ends bias

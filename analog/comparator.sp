@@ -108,4 +108,23 @@ xnbq     qb     q      vss    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 xpout    out_h  qb     vdd    vdd  sg13_hv_pmos w=1u   l=0.5u ng=1
 xnout    out_h  qb     vss    vss  sg13_hv_nmos w=1u   l=0.6u ng=1
 
+* ---------------------------------------------------------------- wire loads
+* Estimates at 0.075 fF/um of Metal2, remove once drawn. Both sides of
+* each matched pair get the same load, as a mirrored drawing would give.
+xwvdd    vdd    vss    cparasitic c=9f                   ; 120 um
+xwgate   gate   vss    cparasitic c=2.3f                 ; 30 um
+xwsb     sb     vss    cparasitic c=0.75f                ; 10 um
+xwclk    clk    vss    cparasitic c=3f                   ; 40 um
+xwclkb   clkb   vss    cparasitic c=0.75f                ; 10 um
+xwan     an     vss    cparasitic c=1.9f                 ; 25 um
+xwap     ap     vss    cparasitic c=1.9f                 ; 25 um
+xwdn     dn     vss    cparasitic c=0.75f                ; 10 um
+xwdp     dp     vss    cparasitic c=0.75f                ; 10 um
+xwxn     xn     vss    cparasitic c=1.5f                 ; 20 um
+xwxp     xp     vss    cparasitic c=1.5f                 ; 20 um
+xwset    set    vss    cparasitic c=0.75f                ; 10 um
+xwreset  reset  vss    cparasitic c=0.75f                ; 10 um
+xwq      q      vss    cparasitic c=0.75f                ; 10 um
+xwqb     qb     vss    cparasitic c=0.75f                ; 10 um
+
 .ends comparator

@@ -31,4 +31,30 @@ xdiv  vout vfb vss divider
 xcmp  vin vss eo mir strobe_h cal_h en_h cal_hb en_hb cmp_h comparator
 xlscm vin vaon vss cmp_h     cmp     ls_down
 xlsbo vin vaon vss bias_ok_h bias_ok ls_down
+
+* wire loads between blocks
+* Estimates at 0.075 fF/um of Metal2, lengths from the core's floorplan
+xwpg   pg        vss cparasitic c=7.5f    ; 100 um, ffa to pass to sum_drv
+xwout  vout      vss cparasitic c=11f     ; 150 um, pass to sum_drv and divider
+xwfb   vfb       vss cparasitic c=5f      ; 65 um
+xweos  eo_s      vss cparasitic c=29f     ; 390 um
+xweo   eo        vss cparasitic c=2.3f    ; 30 um, to the comparator
+xwmir  mir       vss cparasitic c=2.3f    ; 30 um, to the comparator
+xwfda  fold_a    vss cparasitic c=5.6f    ; 75 um
+xwfdb  fold_b    vss cparasitic c=5.6f    ; 75 um
+xwss   ss        vss cparasitic c=5.3f    ; 70 um
+xwiea  ib_ea     vss cparasitic c=12f     ; 160 um
+xwidac ib_dac    vss cparasitic c=19f     ; 250 um
+xwiffa ib_ffa    vss cparasitic c=27f     ; 355 um
+xwisum ib_sum    vss cparasitic c=27f     ; 365 um
+xwcal  cal_h     vss cparasitic c=98f     ; 1300 um, to six blocks
+xwcalb cal_hb    vss cparasitic c=50f     ; 670 um, to three blocks
+xwen   en_h      vss cparasitic c=83f     ; 1100 um, to three blocks
+xwenb  en_hb     vss cparasitic c=31f     ; 410 um
+xweq   eq_h      vss cparasitic c=17f     ; 230 um
+xweqb  eq_hb     vss cparasitic c=11f     ; 145 um
+xwstr  strobe_h  vss cparasitic c=20f     ; 270 um
+xwssr  ssrel_hb  vss cparasitic c=13f     ; 175 um
+xwcmp  cmp_h     vss cparasitic c=20f     ; 270 um
+xwbok  bias_ok_h vss cparasitic c=21f     ; 275 um
 .ends ldo_core

@@ -29,4 +29,11 @@ xms1  vs1       vs1       vss       vss       sg13_hv_nmos w=0.5u l=20u  ng=1
 xmop  out       inb       vaon      vaon      sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmon  out       inb       vss       vss       sg13_lv_nmos w=0.3u l=0.13u ng=1
 
+* ------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------
+* Estimates at 0.075 fF/um of Metal2, remove once drawn
+xwinb inb       vss       cparasitic   c=0.75f                                  ; 10 um
+xwvs  vsense    vss       cparasitic   c=1.5f                                   ; 20 um
+
 .ends ls_down

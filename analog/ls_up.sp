@@ -64,4 +64,16 @@ xmon  out_h     x1        vss       vss       sg13_hv_nmos w=1u   l=0.6u ng=1
 xmobp outb_h    x2        vcl       vcl       sg13_hv_pmos w=2u   l=0.5u ng=1
 xmobn outb_h    x2        vss       vss       sg13_hv_nmos w=1u   l=0.6u ng=1
 
+* ------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------
+* Estimates at 0.075 fF/um of Metal2, remove once drawn
+xwvcl vcl       vss       cparasitic   c=4.5f                                   ; 60 um
+xwvg  vg        vss       cparasitic   c=2.3f                                   ; 30 um
+xwpm  pm        vss       cparasitic   c=1.5f                                   ; 20 um
+xwnv  nv        vss       cparasitic   c=2.3f                                   ; 30 um
+xwinb inb       vss       cparasitic   c=0.75f                                  ; 10 um
+xwx1  x1        vss       cparasitic   c=1.5f                                   ; 20 um
+xwx2  x2        vss       cparasitic   c=1.5f                                   ; 20 um
+
 .ends ls_up

@@ -29,4 +29,7 @@ xmc3 nc2 nc2 vss vss sg13_hv_nmos w=2u l=2u ng=1
 * hold at zero after calibration until SSREL
 xmh1 ss  cal_hb   nh  vss sg13_hv_nmos w=2u l=0.6u ng=1
 xmh2 nh  ssrel_hb vss vss sg13_hv_nmos w=2u l=0.6u ng=1
+
+* wire load estimate, Metal2 at 0.075 fF/um, remove once drawn
+xwss ss vss cparasitic c=4.5f                            ; 60 um
 .ends softstart
