@@ -114,13 +114,6 @@ proc power_up::steppings {log} {
 }
 
 # True when the log of a failed transient ends on a collapsed step
-proc power_up::step_collapsed {log} {
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    return [regexp {(?i)timestep too small} $text]
-}
-
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
@@ -183,7 +176,7 @@ proc power_up::run {root deck_path loads} {
             puts $handle ".end"
             close $handle
             if {![catch {ngspice::run $dir $name.sp $name.log} log]} break
-            if {$max_step ne {} || ![step_collapsed $name.log]} {
+            if {$max_step ne {} || ![ngspice::step_collapsed $name.log]} {
                 error $log
             }
             file rename -force $name.log $name.first.log

@@ -112,7 +112,7 @@ proc gate_stress::worst {devices voltages} {
 # every block has settled, saving the last half microsecond. 10 fF from
 # every node to ground, as in the system bench, because the VAON-absent
 # power-up stalled on vref without it at tt_3v3_27C and 3.6 V.
-proc gate_stress::deck {name levels} {
+proc gate_stress::deck {name levels {max_step 100n}} {
     variable stop_us
     set vaon [expr {[dict get $levels vaon] ? "{vaon}" : "0"}]
     set lines [list "gate_stress $name at $::env(SIGNOFF_CORNER)" \
@@ -141,7 +141,7 @@ proc gate_stress::deck {name levels} {
         ".option cshunt=1e-14" \
         ".control" \
         "set filetype=ascii" \
-        "tran 20n ${stop_us}u [expr {$stop_us - 0.5}]u 100n uic" \
+        "tran 20n ${stop_us}u [expr {$stop_us - 0.5}]u $max_step uic" \
         "write $name.raw" \
         ".endc" \
         ".end"
@@ -170,11 +170,24 @@ proc gate_stress::main {} {
     set devices [core_devices]
 
     set overall [dict create hv_gate {-1 none none none} lv_pair {-1 none none none}]
+    set retries 0
     foreach {name levels} $states {
-        set handle [open [file join $dir $name.sp] w]
-        puts $handle [deck $name $levels]
-        close $handle
-        ngspice::run $dir $name.sp $name.log
+        # The comparator's latch regenerating on a half-powered supply
+        # collapsed the step of the VAON-absent power-up at tt_3v3_27C.
+        # Such a run is repeated once with the step held at 10 ns, and
+        # counted.
+        foreach max_step {100n 10n} {
+            set handle [open [file join $dir $name.sp] w]
+            puts $handle [deck $name $levels $max_step]
+            close $handle
+            if {![catch {ngspice::run $dir $name.sp $name.log} message]} break
+            set log [file join $dir $name.log]
+            if {$max_step eq "10n" || ![ngspice::step_collapsed $log]} {
+                error $message
+            }
+            file rename -force $log [file join $dir $name.first.log]
+            incr retries
+        }
         set found [worst $devices [netlist::raw_last [file join $dir $name.raw]]]
         foreach class {hv_gate lv_pair} {
             lassign [dict get $found $class] volts device pair
@@ -190,6 +203,7 @@ proc gate_stress::main {} {
         puts "worst $class in a lasting state: $device, $pair, in $state"
         puts "${class}_max_v = [format %.4f $volts]"
     }
+    puts "step_retries = $retries"
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "gate_stress.tcl"} {

@@ -127,6 +127,18 @@ must_fail worst_model    {gate_stress::worst {{xq sg13_hv_nfet a b 0 0}} {a 1 b 
 must_fail worst_garbled  {gate_stress::worst $pair {d1 1 g1 high d2 0 g2 0.5 s2 3.6}}
 
 #------------------------------------------------------------------------------
+# deck: controls of a state and the step limit of a repeated run
+#------------------------------------------------------------------------------
+array set ::env {SIGNOFF_CORNER tt SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice}
+set text [gate_stress::deck cal {vaon 1 en 1 cal 1 eq 1 ssrel 0 load 24k}]
+check deck_step    {[string first "tran 20n 30u 29.5u 100n uic" $text] >= 0}
+check deck_cal     {[string first "vcal_s cal_s 0 pwl(0 0 3u 0 3.005u {vaon})" $text] >= 0}
+check deck_ssrel   {[string first "vssrel_s ssrel_s 0 pwl(0 0 3u 0 3.005u 0)" $text] >= 0}
+set text [gate_stress::deck vaon_off {vaon 0 en 0 cal 0 eq 0 ssrel 0 load 24k} 10n]
+check deck_retry   {[string first "tran 20n 30u 29.5u 10n uic" $text] >= 0}
+check deck_no_vaon {[string first "vvaon vaon 0 pwl(0 0 2u 0)" $text] >= 0}
+
+#------------------------------------------------------------------------------
 # raw file: good, truncated and missing
 #------------------------------------------------------------------------------
 set folder [file join [pwd] build test_gate_stress]

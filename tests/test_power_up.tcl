@@ -77,9 +77,9 @@ close $handle
 set handle [open $other w]
 puts $handle "Error: unknown subckt: ldo_core"
 close $handle
-check collapsed_yes   {[power_up::step_collapsed $collapsed]}
-check collapsed_no    {![power_up::step_collapsed $other]}
-must_fail collapsed_missing {power_up::step_collapsed [file join $dir none.log]}
+check collapsed_yes   {[ngspice::step_collapsed $collapsed]}
+check collapsed_no    {![ngspice::step_collapsed $other]}
+must_fail collapsed_missing {ngspice::step_collapsed [file join $dir none.log]}
 file delete -force $dir
 
 summary

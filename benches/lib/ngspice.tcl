@@ -33,6 +33,14 @@ proc ngspice::init {dir} {
     close $init
 }
 
+# True when a transient in the log gave up on a collapsed time step
+proc ngspice::step_collapsed {log} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    return [regexp {(?i)timestep too small} $text]
+}
+
 # Runs one deck in dir and returns its log. A non-zero exit, an error
 # line or a transient that gave up fails the run.
 proc ngspice::run {dir deck log} {
