@@ -36,35 +36,29 @@ namespace eval gate_stress {
 # the higher for a PMOS, as in the silicon.
 proc gate_stress::device_stress {model vd vg vs vb} {
     switch -glob -- $model {
-        sg13_*_nmos { set source [expr {min($vd, $vs)}]; set drain [expr {max($vd, $vs)}] }
-        sg13_*_pmos { set source [expr {max($vd, $vs)}]; set drain [expr {min($vd, $vs)}] }
-        default     { error "unknown device model $model" }
-    }
-    switch -glob -- $model {
-        sg13_hv_nmos {
-            set pairs [list gate-source [expr {abs($vg - $source)}] \
-                            gate-drain  [expr {abs($vg - $drain)}]]
-            if {$vb > $vg} {
-                lappend pairs gate-body [expr {$vb - $vg}]
-            }
+        sg13_*_nmos {
+            set source       [expr {min($vd, $vs)}]
+            set drain        [expr {max($vd, $vs)}]
+            set accumulation [expr {$vb - $vg}]
         }
-        sg13_hv_pmos {
-            set pairs [list gate-source [expr {abs($vg - $source)}] \
-                            gate-drain  [expr {abs($vg - $drain)}]]
-            if {$vg > $vb} {
-                lappend pairs gate-body [expr {$vg - $vb}]
-            }
-        }
-        sg13_lv_* {
-            set pairs [list gate-source  [expr {abs($vg - $source)}] \
-                            gate-drain   [expr {abs($vg - $drain)}] \
-                            gate-body    [expr {abs($vg - $vb)}] \
-                            drain-source [expr {abs($drain - $source)}] \
-                            drain-body   [expr {abs($drain - $vb)}] \
-                            source-body  [expr {abs($source - $vb)}]]
+        sg13_*_pmos {
+            set source       [expr {max($vd, $vs)}]
+            set drain        [expr {min($vd, $vs)}]
+            set accumulation [expr {$vg - $vb}]
         }
         default { error "unknown device model $model" }
     }
+    set pairs [list gate-source [expr {abs($vg - $source)}] \
+                    gate-drain  [expr {abs($vg - $drain)}]]
+    if {[string match sg13_lv_* $model]} {
+        lappend pairs gate-body    [expr {abs($vg - $vb)}] \
+                      drain-source [expr {abs($drain - $source)}] \
+                      drain-body   [expr {abs($drain - $vb)}] \
+                      source-body  [expr {abs($source - $vb)}]
+    } elseif {$accumulation > 0} {
+        lappend pairs gate-body $accumulation
+    }
+
     set worst {-1 none}
     foreach {pair volts} $pairs {
         if {$volts > [lindex $worst 0]} {
