@@ -19,10 +19,21 @@ xrpu6    rp6    rp7    vss    rppd w=0.5u l=385u
 xrpu7    rp7    rp8    vss    rppd w=0.5u l=385u
 xrpu8    rp8    rp9    vss    rppd w=0.5u l=385u
 xrpu9    rp9    gate   vss    rppd w=0.5u l=385u
-xncal    gate   cal_h  mid    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+xncc     gate   vin    gc     vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
+xncal    gc     cal_h  mid    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 xnen     mid    en_h   bias   vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 xnbias   bias   bias   vss    vss  sg13_hv_nmos w=1u   l=2u   ng=1
-xhead    vdd    gate   vin    vin  sg13_hv_pmos w=4u   l=0.5u ng=2
+xhead    hd     gate   vin    vin  sg13_hv_pmos w=4u   l=0.5u ng=2
+xhcas    vdd    sb     hd     vin  sg13_hv_pmos w=4u   l=0.5u ng=2
+
+* ---------------------------------------------------------------- cascode gates
+* Outside calibration the header's gate sits at VIN and the headed
+* supply at VSS. The cascodes keep the header's drain above sb, a third
+* of VIN, and xncal's drain a threshold below VIN, so neither gate holds
+* more than 3.3 V to its drain. Three long diodes set sb for about 0.1 uA.
+xst1     sa     sa     vin    vin  sg13_hv_pmos w=0.5u l=40u  ng=1
+xst2     sb     sb     sa     sa   sg13_hv_pmos w=0.5u l=40u  ng=1
+xst3     vss    vss    sb     sb   sg13_hv_pmos w=0.5u l=40u  ng=1
 
 * supply bleed
 * Either control low drains the headed supply to about one threshold, so no
@@ -96,5 +107,24 @@ xnbq     qb     q      vss    vss  sg13_hv_nmos w=0.5u l=0.6u ng=1
 * output buffer
 xpout    out_h  qb     vdd    vdd  sg13_hv_pmos w=1u   l=0.5u ng=1
 xnout    out_h  qb     vss    vss  sg13_hv_nmos w=1u   l=0.6u ng=1
+
+* ---------------------------------------------------------------- wire loads
+* Estimates at 0.075 fF/um of Metal2, remove once drawn. Both sides of
+* each matched pair get the same load, as a mirrored drawing would give.
+xwvdd    vdd    vss    cparasitic c=9f                   ; 120 um
+xwgate   gate   vss    cparasitic c=2.3f                 ; 30 um
+xwsb     sb     vss    cparasitic c=0.75f                ; 10 um
+xwclk    clk    vss    cparasitic c=3f                   ; 40 um
+xwclkb   clkb   vss    cparasitic c=0.75f                ; 10 um
+xwan     an     vss    cparasitic c=1.9f                 ; 25 um
+xwap     ap     vss    cparasitic c=1.9f                 ; 25 um
+xwdn     dn     vss    cparasitic c=0.75f                ; 10 um
+xwdp     dp     vss    cparasitic c=0.75f                ; 10 um
+xwxn     xn     vss    cparasitic c=1.5f                 ; 20 um
+xwxp     xp     vss    cparasitic c=1.5f                 ; 20 um
+xwset    set    vss    cparasitic c=0.75f                ; 10 um
+xwreset  reset  vss    cparasitic c=0.75f                ; 10 um
+xwq      q      vss    cparasitic c=0.75f                ; 10 um
+xwqb     qb     vss    cparasitic c=0.75f                ; 10 um
 
 .ends comparator
