@@ -7,6 +7,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_input
+from gds_input import NOT_RUN, VIOLATION, um, where
+
 #------------------------------------------------------------------------------
 # Kit layers and rule values
 #------------------------------------------------------------------------------
@@ -39,63 +43,24 @@ WIDE_SPACING = [
 # reach it gives is short of the true distance by at most 0.03 %.
 DISK_POINTS = 128
 
-# Exit codes
-VIOLATION = 1
-NOT_RUN   = 2
-
 
 def fail(message):
-    print(f"layout_rules: {message}", file=sys.stderr)
-    sys.exit(NOT_RUN)
+    gds_input.fail("layout_rules", message)
 
 
 #------------------------------------------------------------------------------
 # Input
 #------------------------------------------------------------------------------
 def load(path, cell_name):
-    if not path:
-        fail("no GDS given (-rd gds=FILE)")
-    if not os.path.isfile(path):
-        fail(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        fail(f"{path}: empty file")
-
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"{path}: unreadable ({error})")
-
-    if cell_name:
-        cell = layout.cell(cell_name)
-        if cell is None:
-            fail(f"{path}: no cell {cell_name}")
-    else:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            fail(f"{path}: {len(tops)} top cells, name one with -rd cell=NAME")
-        cell = tops[0]
-    return layout, cell
+    return gds_input.load("layout_rules", path, cell_name)
 
 
 def shapes(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def um(value, layout):
-    return value * layout.dbu
+    return gds_input.merged_region(layout, cell, layer)
 
 
 def dbu(value, layout):
     return int(round(value / layout.dbu))
-
-
-def where(box, layout):
-    return (f"({um(box.left, layout):.3f}, {um(box.bottom, layout):.3f}) to "
-            f"({um(box.right, layout):.3f}, {um(box.top, layout):.3f}) um")
 
 
 #------------------------------------------------------------------------------

@@ -15,6 +15,10 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gds_input
+from gds_input import NOT_RUN, VIOLATION, um, where
+
 #------------------------------------------------------------------------------
 # Kit layers
 #------------------------------------------------------------------------------
@@ -40,37 +44,16 @@ METALS = [
 ]
 LABEL_DATATYPES = (25, 2)
 
-# Exit codes
-VIOLATION = 1
-NOT_RUN   = 2
-
 
 def fail(message):
-    print(f"well_rings: {message}", file=sys.stderr)
-    sys.exit(NOT_RUN)
+    gds_input.fail("well_rings", message)
 
 
 #------------------------------------------------------------------------------
 # Inputs
 #------------------------------------------------------------------------------
 def load(path, cell_name):
-    if not path:
-        fail("no GDS given (-rd gds=FILE)")
-    if not os.path.isfile(path):
-        fail(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        fail(f"{path}: empty file")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        fail(f"{path}: unreadable ({error})")
-    if not cell_name:
-        fail("no cell given (-rd cell=NAME)")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        fail(f"{path}: no cell {cell_name}")
-    return layout, cell
+    return gds_input.load("well_rings", path, cell_name, cell_needed=True)
 
 
 # "set isolated_wells { name body ring ... }" in the block's layout script
@@ -198,20 +181,8 @@ class Nets:
 #------------------------------------------------------------------------------
 # Wells
 #------------------------------------------------------------------------------
-def um(value, layout):
-    return value * layout.dbu
-
-
 def region_of(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def where(box, layout):
-    return (f"({um(box.left, layout):.3f}, {um(box.bottom, layout):.3f}) to "
-            f"({um(box.right, layout):.3f}, {um(box.top, layout):.3f}) um")
+    return gds_input.merged_region(layout, cell, layer)
 
 
 def wells(layout, cell, nets, named):

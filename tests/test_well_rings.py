@@ -13,6 +13,10 @@ import tempfile
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import checks
+from checks import check
+
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "well_rings.py")
 FOLDER = tempfile.mkdtemp(prefix="well_rings_")
@@ -29,18 +33,6 @@ NBULAY  = (32, 0)
 POLYRES = (128, 0)
 TEXT1   = (8, 25)
 TEXT2   = (10, 25)
-
-passed = 0
-failed = 0
-
-
-def check(name, condition, detail=""):
-    global passed, failed
-    if condition:
-        passed += 1
-    else:
-        failed += 1
-        print(f"FAIL {name} {detail}")
 
 
 #------------------------------------------------------------------------------
@@ -278,5 +270,4 @@ check("command_line", result.returncode == 1 and "ring_violations = 1" in result
       f"exit {result.returncode} {result.stdout} {result.stderr}")
 
 shutil.rmtree(FOLDER)
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+checks.summary()
