@@ -225,13 +225,5 @@ if {[info exists ::argv0] && [file tail $::argv0] eq "from_power_up.tcl"} {
         puts stderr "usage: tclsh benches/from_power_up.tcl DECK LOAD ..."
         exit 1
     }
-    if {[catch {power_up::run [pwd] [lindex $argv 0] [lrange $argv 1 end]} result]} {
-        puts stderr "from_power_up: $result"
-        exit 1
-    }
-    dict for {name values} $result {
-        foreach value $values {
-            puts "$name = $value"
-        }
-    }
+    figures::main from_power_up {power_up::run [pwd] [lindex $argv 0] [lrange $argv 1 end]}
 }

@@ -50,13 +50,5 @@ proc loop::run {root loads} {
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "loop.tcl"} {
-    if {[catch {loop::run [pwd] $argv} result]} {
-        puts stderr "loop: $result"
-        exit 1
-    }
-    dict for {name values} $result {
-        foreach value $values {
-            puts "$name = $value"
-        }
-    }
+    figures::main loop {loop::run [pwd] $argv}
 }

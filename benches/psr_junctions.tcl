@@ -54,13 +54,5 @@ proc psr_junctions::run {root loads} {
 }
 
 if {[info exists ::argv0] && [file tail $::argv0] eq "psr_junctions.tcl"} {
-    if {[catch {psr_junctions::run [pwd] $argv} result]} {
-        puts stderr "psr_junctions: $result"
-        exit 1
-    }
-    dict for {name values} $result {
-        foreach value $values {
-            puts "$name = $value"
-        }
-    }
+    figures::main psr_junctions {psr_junctions::run [pwd] $argv}
 }

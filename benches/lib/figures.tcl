@@ -44,3 +44,17 @@ proc figures::series {figures name count} {
     }
     return $values
 }
+
+# Runs a command bench's script at global level and prints the dict it
+# returns as "name = value" lines; an error ends the process with status 1.
+proc figures::main {bench script} {
+    if {[catch {uplevel #0 $script} result]} {
+        puts stderr "$bench: $result"
+        exit 1
+    }
+    dict for {name values} $result {
+        foreach value $values {
+            puts "$name = $value"
+        }
+    }
+}
