@@ -15,9 +15,9 @@
 # so a merged device draws the threshold and mobility spread of its
 # fingers taken together. The w and l draws (3 nm for hv, 4 nm and 2 nm for
 # lv) are not scaled by area and become one draw for the whole device, as
-# on the schematic's multi-finger devices. The kit's outer fringe of an lv
-# device (cfrw = 2e-16/ng) is counted once for the merged device instead
-# of once a finger.
+# on the schematic's multi-finger devices. The kit divides an lv device's
+# outer fringe capacitance (cfrw) by ng, so a merged lv device counts it
+# once where its fingers counted it once each.
 
 namespace eval merge {
     variable models {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}

@@ -23,7 +23,7 @@ proc record::figure {text row where} {
         if {$found ne {}} {
             error "$row at $where is in the values table twice"
         }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "$row at $where is not a number: $value"
         }
         set found [list $value $unit]
