@@ -403,13 +403,5 @@ proc cal::run {root} {
 if {[info exists ::argv0] && [file tail $::argv0] eq "cal.tcl"} {
     set root [pwd]
     source [file join $root benches lib figures.tcl]
-    if {[catch {cal::run $root} result]} {
-        puts stderr "cal: $result"
-        exit 1
-    }
-    dict for {name values} $result {
-        foreach value $values {
-            puts "$name = $value"
-        }
-    }
+    figures::main cal {cal::run [pwd]}
 }
