@@ -641,8 +641,32 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    well alone gave 42.20 dB. The cascode bias device's nBuLay, about
    0.1 pF, carried VIN's ripple into nk. Its ring now sits on vcasc, a
    VGS above nk, which read 42.28 dB in the same hand run (plain ngspice
-   runs of the psr deck). The junctions stay out of the benches and are
-   listed in ``signoff/pending``.
+   runs of the psr deck). The junctions now reach the benches (10.14).
+10.14 Isolation junctions in the benches
+   Mc's well lies between VOUT and VIN, two ports of sum_drv, so the
+   kit's isolbox for it sits in ldo_core, sized from the drawn well. It
+   gives 2.94 pF at 0 V and 1.85 pF at the 2.1 V of regulation at
+   tt_3v3_27C (dev isolbox deck). The wells on inner nets get theirs in
+   a copy of the cells' netlist made by the psr_junctions bench. Against
+   the CI run at c9e704d without junctions, Mc's junction moved psr_1meg
+   by at most 0.05 dB (38.89, 44.11 and 36.32 dB at tt_3v3_27C,
+   ss_2v7_m40C and ff_3v6_105C, psr at cf7b515). The inner ones then
+   raised it to 38.98, 44.64 and 36.43 dB (psr_junctions at a1af3f6), and
+   psr_10k moved by 0.02 dB at most. The hand runs of 10.13 predate the
+   EA's extraction.
+10.15 Stale layout after a failed script
+   ``make layout`` passed after the sum_drv script stopped on a Tcl error
+   and kept the old GDS, because Magic exits 0 after a script error and
+   the old ``sum_drv_magic.gds`` passed the size test. The rule removes
+   the Magic GDS before drawing (make layout while the inner nets' labels
+   were added).
+10.16 Ring nets unseen by LVS
+   A ring on the wrong net passes LVS, and the inner nets had no names in
+   the GDS. Each block's layout script holds an ``isolated_wells`` table,
+   the inner nets are labelled on their own wiring away from the wells'
+   taps, and ``make well-rings`` checks each ring's and body's net and
+   prints each well's isolbox geometry. A scratch build of sum_drv with
+   the cascode bias ring on nk failed it, as it should.
 
 11. Gate-stress scan on extracted netlists
 ==========================================
@@ -662,3 +686,100 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    vectors, in a non-greedy regexp over the whole file, and the bench
    took 17 minutes a corner in CI. The sections are now cut by index
    (0.13 s).
+11.3 Off switches with VIN from gate to drain
+   Read gate to drain as well as gate to source, gate_stress at VIN
+   3.6 V gave 3.60 V in every state at tt_3v3_27C and ff_3v6_105C
+   (signoff sim at 6fa2560). While regulating, sum_drv's hold-off switch
+   (xnh1), the soft-start park follower (xmpk) and the comparator's
+   header pull-down (xncal) had their gates on cal_h at 0 and their
+   drains at VIN, and the comparator's header had its gate at VIN over a
+   headed supply held at VSS. Cascodes were added: xnhc with its gate
+   on xa, one PMOS diode below VIN, xmpc and xncc with their gates on
+   VIN, and xhcas on sb, a third of VIN from three long diodes (38 nA at
+   tt). The regulating states then read 3.19 V at tt and 2.97 V at ff
+   (gate_stress at 18073d1).
+11.4 Step collapse with VAON absent
+   Once the wire loads were added, the VAON-absent power-up at tt
+   stopped with "timestep too small" at 1.9 us (gate_stress at 3243a9e),
+   while the comparator's latch regenerated on its half-powered supply.
+   A state whose step collapsed is run once more with a 10 ns step and
+   counted (step_retries).
+
+12. CI time
+===========
+
+12.1 Every finger a device
+   The four drawn blocks extracted to 604 MOS devices against 132 in
+   their schematics, and CI took about 80 minutes (6c9b94e). The benches
+   now simulate Magic's extraction with parallel fingers of equal model,
+   length, gate, body and drain-source pair merged into one device, 96
+   in all. load_step at tt_3v3_27C took 155 s against 451 s, with
+   undershoot 73.373 against 73.363 mV (make merge-record). The kit's
+   threshold and mobility mismatch scale with the whole device's w times
+   l, so the merged devices keep their fingers' spread. A merged lv
+   device counts the kit's outer fringe capacitance once instead of once
+   a finger (1.41 against 2.00 fF for four 1 um fingers, dev deck).
+12.2 Fresh clone stopped before the system run
+   ``make`` on a fresh clone stopped with "there is no file
+   build/layout/ea.gds", because the typical target built the logic but
+   not the drawn blocks. Every target that simulates now depends on the
+   merged netlists, which depend on the layouts. ``signoff extract``
+   refused to write Magic's netlist while the merged one named in the
+   configuration was missing, so make extracts with that key emptied
+   (-D merged=), which is also how a bench runs on Magic's netlist. A
+   fresh clone at b0cde2b then ran ``make`` to the end in 1289 s.
+12.3 Clock edges set the system run's time
+   The system run at ss_2v7_m40C took 1719 s on the merged netlists.
+   Each of its 104 clock edges took about 100 time points at steps of
+   20 to 30 ps, against about one point per 50 ns between edges, and the
+   logic's 116 cells are half the devices that every point evaluates.
+   Gating the logic's own clock after READY left about 80 points an edge
+   (dev logic deck), so the points come from the step's fall and
+   recovery, not from the number of cells that switch. A looser reltol
+   (3e-4) stopped the power-up with "timestep too small" at ss and at a
+   clock edge at tt. A 0.1 pC charge floor (chgtol) with a 50 ns step
+   cap halved the points an edge and took 733 s, with every figure equal
+   within 0.03 us, 0.1 uV and 0.1 uA at tt_3v3_27C and ss_2v7_m40C
+   (signoff sim system at b921869, both settings).
+12.4 Held state not reached soon after CAL falls
+   With the mismatch transient of the cal bench stopped between 15.2 and
+   20 us instead of 25 us, every held-code operating point needed gmin
+   stepping at tt_3v3_27C, since VOUT was still near zero (dev decks). A
+   DC ramp of ss from the 16 us state reached the held state by Newton
+   iteration at tt but failed in 4 of 12 samples at ss_2v7_m40C. Gmin
+   stepping from the 16 us guess gave the same VOUT but took 32 to 90 s,
+   more than the 10 to 14 s of transient it saves. A 50 ns step cap with
+   the 0.1 pC charge floor and a 5 ns step held over the power-up left
+   the nominal run at ss_2v7_m40C as long as before (106 against 109 s).
+   The mismatch runs keep the 25 us transient.
+
+13. Supply order
+================
+
+13.1 READY high while VAON ramped
+   With VIN up and VAON and EN ramping together from 6 to 8 us,
+   READY rose to 0.61 V as VAON passed 0.56 V at ss_2v7_m40C (dev deck of
+   bias, shifters and logic). BIAS_OK read up to 0.43 V, because the
+   down-shifter's hv pull-up conducts only above about 0.7 V of VAON
+   while its lv output stage switches from about 0.4 V. A 96 fF
+   capacitor from VAON to the shifter's inner node held BIAS_OK under
+   0.07 V, but READY still rose, because the flip-flops came up in any
+   state and were cleared only 60 ns later, once the synchronisers'
+   reset had passed through run_n. READY now has its own flip-flop,
+   cleared by EN and BIAS_OK directly, and leaves the logic through an
+   AND with BIAS_OK, whose output stays low below the supply at which
+   the flip-flop resolves. READY then peaked at 0.105 V during the ramp,
+   against 0.124 V from the flip-flop's own output.
+
+14. Loop measurement
+====================
+
+14.1 Margins read at one crossing
+   pm_50u and pm_5m came from the last falling 0 dB crossing of the PG
+   return ratio only, with no gain margin, and the margin at the VFB
+   break was never computed (``meas ... fall=last`` in loop.sp). The deck
+   now writes both return ratios, and loop.tcl reads every crossing
+   (benches/lib/margins.tcl). Straight-line interpolation misread the
+   phase by about 1 degree on a resonance's flank at 40 points a
+   decade, so each crossing is found on a cubic through four samples.
+   Every loop had one crossing at the three corners (loop at 474e61e).
