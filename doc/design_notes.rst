@@ -752,6 +752,18 @@ The following failures were met on ``benches/dev/cmp_decide.sp`` and
    the 0.1 pC charge floor and a 5 ns step held over the power-up left
    the nominal run at ss_2v7_m40C as long as before (106 against 109 s).
    The mismatch runs keep the 25 us transient.
+12.5 Step caps only where needed
+   load_step with a 4 ns step held by breakpoints over the power-up and
+   a 20 ns cap after it read undershoot 73.48 and 91.40 mV at tt_3v3_27C
+   and ff_3v6_105C against 73.35 and 91.22 mV with its 2 ns cap, and
+   stopped at ss_2v7_m40C with "timestep too small" at 3.2 us in Mc's
+   isolation junction (signoff sim load_step, both decks at 0cd7861). The
+   psr bench's power-up with a 50 ns cap and the 0.1 pC charge floor
+   took 24 s against 42 s at ff_3v6_105C, but stopped the same way at
+   0.85 us at tt_3v3_27C and at 3.2 us at ss_2v7_m40C and was repeated
+   with its 2 ns step (signoff sim psr at 1587048). Each collapse named
+   the reverse-leakage diode of the kit's isolbox model, so these
+   benches keep their caps.
 
 13. Supply order
 ================
