@@ -33,6 +33,11 @@ cen    en    0   1p
 *------------------------------------------------------------------------------
 xdut vin vaon 0 vref clk en vout ready trim4 trim3 trim2 trim1 trim0 tomtit_rail
 xcload vout 0 cap_cmim w=816u l=816u
+
+* READY's next stage, a VAON-domain input at the end of about 300 um of
+* wire. Unloaded but for 10 fF, READY rose to 0.11 V while VAON ramped,
+* where the output stage's well couples VAON's ramp onto it.
+cready ready  0 50f
 vsense vout vload 0
 rload  vload 0 24k
 iload  vload 0 pwl(0 0 37u 0 37.1u 0.95m 42u 0.95m 42.1u 4.95m 47u 4.95m 47.1u 0)
