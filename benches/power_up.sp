@@ -46,7 +46,7 @@ xcload vout 0 cap_cmim w=816u l=816u
 
 * READY's next stage, a VAON-domain input at the end of about 300 um of
 * wire. Unloaded but for 10 fF, READY rose to 0.11 V while VAON ramped,
-* where the output stage's well couples VAON's ramp onto it.
+* because the well of its output PMOS couples VAON's ramp onto it.
 cready ready  0 50f
 rload  vout 0 {1.2/load}
 
