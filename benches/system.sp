@@ -56,7 +56,9 @@ iload  vload 0 pwl(0 0 37u 0 37.1u 0.95m 42u 0.95m 42.1u 4.95m 47u 4.95m 47.1u 0
 * edge, and the 50 ns step cap lets the quiet half-periods pass in ten
 * steps. At tt_3v3_27C and ss_2v7_m40C the figures agreed with those of
 * a 5 ns cap and the default floor within 0.03 us, 0.1 uV and 0.1 uA, in
-* half the time.
+* half the time. Mc's isolation junction has made the step collapse with
+* these settings at ss_2v7_m40C, so system.tcl repeats a collapsed run
+* with the default floor and a 5 ns cap.
 .option chgtol=1e-13
 
 .control

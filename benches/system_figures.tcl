@@ -1,9 +1,7 @@
 #------------------------------------------------------------------------------
 # system_figures.tcl  start-up, plateau and quiescent figures
 #------------------------------------------------------------------------------
-# Run by signoff after each run of benches/system.sp, in the project root.
-set root [pwd]
-source [file join $root benches lib waves.tcl]
+source [file join [file dirname [file normalize [info script]]] lib waves.tcl]
 
 # Load steps of benches/system.sp: plateaus end at these times (s).
 set system_first_step 37e-6
@@ -60,22 +58,4 @@ proc system_figures {columns vaon} {
     set strobe_rises [waves::edges $time [waves::column $columns strobe_v] $half rise]
     dict set figures eq_strobe_separation_ns [expr {1e9 * [waves::least_separation $eq_edges $strobe_rises]}]
     return $figures
-}
-
-if {[info exists ::argv0] && [file tail $::argv0] eq "system_figures.tcl"} {
-    foreach name {SIGNOFF_DIR SIGNOFF_VAON} {
-        if {![info exists ::env($name)]} {
-            puts stderr "system: environment variable $name is not set"
-            exit 1
-        }
-    }
-    if {[catch {
-        set figures [system_figures [waves::read [file join $::env(SIGNOFF_DIR) system.dat]] $::env(SIGNOFF_VAON)]
-    } message]} {
-        puts stderr "system: $message"
-        exit 1
-    }
-    dict for {name value} $figures {
-        puts "$name = [format %.4g $value]"
-    }
 }

@@ -4,7 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches lib figures.tcl]
 source [file join $root benches lib waves.tcl]
-source [file join $root benches system_figures.tcl]
+source [file join $root benches system.tcl]
 source [file join $root tests lib check.tcl]
 
 #------------------------------------------------------------------------------
@@ -122,5 +122,15 @@ check system_eq_strobe {[near [dict get $figures eq_strobe_separation_ns] 1500 1
 set broken [synthetic]
 dict set broken strobe_v [lrepeat [llength [dict get $broken time]] 0.0]
 must_fail system_no_strobe {system_figures $broken 1.2}
+
+# the repeat's deck: the charge floor dropped, the 5 ns cap in place
+set deck ".include a\n.option chgtol=1e-13\n.control\ntran 5n 52u 0 50n uic\n.endc"
+set repeat [system::repeat_text $deck]
+check repeat_floor  {[string first chgtol $repeat] < 0}
+check repeat_cap    {[string first "\ntran 5n 52u 0 5n uic\n" $repeat] >= 0}
+check repeat_rest   {[string first ".include a\n.control\n" $repeat] == 0}
+must_fail repeat_no_floor {system::repeat_text [string map {chgtol=1e-13 reltol=1e-4} $deck]}
+must_fail repeat_no_tran  {system::repeat_text [string map {"0 50n uic" "uic"} $deck]}
+must_fail repeat_two_tran {system::repeat_text "$deck\ntran 5n 52u 0 50n uic"}
 
 summary
