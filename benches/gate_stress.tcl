@@ -24,6 +24,11 @@ namespace eval gate_stress {
 
     # settled state read over the last half microsecond
     variable stop_us 30
+
+    # The pass device holds all of VIN from gate to drain whenever it is
+    # off with VOUT discharged, so each state also prints the worst of
+    # the other devices.
+    variable pass_devices xcore.xpass.*
 }
 
 # Stress of one device and the terminal pair that sets it. An hv device
@@ -102,6 +107,21 @@ proc gate_stress::worst {devices voltages} {
     return $worst
 }
 
+# Devices whose path does not match pattern. A pattern that matches
+# nothing is an error, so a renamed instance cannot leave the list whole.
+proc gate_stress::without {devices pattern} {
+    set kept {}
+    foreach device $devices {
+        if {![string match $pattern [lindex $device 0]]} {
+            lappend kept $device
+        }
+    }
+    if {[llength $kept] == [llength $devices]} {
+        error "no device matches $pattern"
+    }
+    return $kept
+}
+
 # Deck of one state: a power-up from zero with static controls, run until
 # every block has settled, saving the last half microsecond. 10 fF from
 # every node to ground, as in the system bench, because the VAON-absent
@@ -158,10 +178,12 @@ proc gate_stress::core_devices {} {
 proc gate_stress::main {} {
     variable states
     variable lasting
+    variable pass_devices
     ngspice::require_env gate_stress {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER PDK_ROOT}
     set dir $::env(SIGNOFF_DIR)
     ngspice::init $dir
     set devices [core_devices]
+    set others [without $devices $pass_devices]
 
     set overall [dict create hv_gate {-1 none none none} lv_pair {-1 none none none}]
     set retries 0
@@ -182,7 +204,8 @@ proc gate_stress::main {} {
             file rename -force $log [file join $dir $name.first.log]
             incr retries
         }
-        set found [worst $devices [netlist::raw_last [file join $dir $name.raw]]]
+        set voltages [netlist::raw_last [file join $dir $name.raw]]
+        set found [worst $devices $voltages]
         foreach class {hv_gate lv_pair} {
             lassign [dict get $found $class] volts device pair
             puts "worst $class in $name: $device, $pair"
@@ -191,6 +214,9 @@ proc gate_stress::main {} {
                 dict set overall $class [list $volts $device $pair $name]
             }
         }
+        lassign [dict get [worst $others $voltages] hv_gate] volts device pair
+        puts "worst hv_gate other than the pass device in $name: $device, $pair"
+        puts "hv_gate_${name}_other_v = [format %.4f $volts]"
     }
     foreach class {hv_gate lv_pair} {
         lassign [dict get $overall $class] volts device pair state

@@ -127,6 +127,33 @@ must_fail worst_model    {gate_stress::worst {{xq sg13_hv_nfet a b 0 0}} {a 1 b 
 must_fail worst_garbled  {gate_stress::worst $pair {d1 1 g1 high d2 0 g2 0.5 s2 3.6}}
 
 #------------------------------------------------------------------------------
+# worst device other than the pass device
+#------------------------------------------------------------------------------
+set core {
+    {xcore.xpass.xm0 sg13_hv_pmos vout pg vin vin}
+    {xcore.xsum.xmk0 sg13_hv_nmos pg vcasc nc nc}
+    {xcore.xbias.xmp1 sg13_hv_pmos nb pb vin vin}
+    {xcore.xlsen.xmi1 sg13_lv_nmos a1 en 0 0}
+}
+set others [gate_stress::without $core $gate_stress::pass_devices]
+check without_count {[llength $others] == 3}
+check without_pass  {[lsearch -glob $others xcore.xpass.*] < 0}
+check without_order {[lindex $others 0 0] eq "xcore.xsum.xmk0"}
+must_fail without_nothing {gate_stress::without [lrange $core 1 end] $gate_stress::pass_devices}
+
+# the pass device worst, then another device worse than the pass device
+set off_pass {vin 3.6 pg 3.6 vout 0.0 vcasc 0.2 nc 0.5 pb 3.3 nb 0.1 a1 0.4 en 1.2}
+lassign [dict get [gate_stress::worst $core $off_pass] hv_gate] volts device
+check pass_worst    {[near $volts 3.6 1e-12] && $device eq "xcore.xpass.xm0"}
+lassign [dict get [gate_stress::worst $others $off_pass] hv_gate] volts device which
+check other_worst   {[near $volts 3.4 1e-12] && $device eq "xcore.xsum.xmk0" && $which eq "gate-drain"}
+set over_pass {vin 3.6 pg 3.5 vout 0.2 vcasc 0.5 nc 0.5 pb 3.5 nb 0.0 a1 0.4 en 1.2}
+lassign [dict get [gate_stress::worst $core $over_pass] hv_gate] volts device
+check other_over    {[near $volts 3.5 1e-12] && $device eq "xcore.xbias.xmp1"}
+lassign [dict get [gate_stress::worst $others $over_pass] hv_gate] volts device
+check other_same    {[near $volts 3.5 1e-12] && $device eq "xcore.xbias.xmp1"}
+
+#------------------------------------------------------------------------------
 # deck: controls of a state and the step limit of a repeated run
 #------------------------------------------------------------------------------
 array set ::env {SIGNOFF_CORNER tt SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice}
