@@ -29,6 +29,9 @@ xmneb en_b      en_h      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 * Beta multiplier
 * ------------------------------------------------------------------
 * one switch under both branches, so its drop cancels in I*R
+* While EN is low pb leaks to about 0.25 V below VIN. nb, vr and st are
+* then held at vl6 (0.1 VIN) rather than VSS, which keeps the mirror's
+* gates under 3.3 V to those nodes at VIN 3.6 V.
 xmp1  nb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
 xmp2  pb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
 xmn1  nb        nb        src       vss       sg13_hv_nmos w=4u   l=2u   ng=1
@@ -36,7 +39,7 @@ xmn2  pb        nb        res       vss       sg13_hv_nmos w=32u  l=2u   ng=8   
 xr1   res       rm        vss                 rppd         w=1u   l=128u          ; sets 2 uA a branch
 xmr   rm        vr        src       vss       sg13_hv_nmos w=0.65u l=2.5u ng=1     ; triode, cancels the PTAT slope
 xmsw  src       en_h      vss       vss       sg13_hv_nmos w=8u   l=0.6u ng=2
-xmnr  nb        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xmnr  nb        en_b      vl6       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
 * triode gate, two diodes above VSS
 * The diodes are long, so their overdrive rises with temperature and offsets
@@ -45,7 +48,7 @@ xmnr  nb        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xmvr  vr        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
 xdv2  vr        vr        vr1       vss       sg13_hv_nmos w=0.5u l=5u   ng=1
 xdv1  vr1       vr1       vss       vss       sg13_hv_nmos w=0.5u l=5u   ng=1
-xdvr  vr        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xdvr  vr        en_b      vl6       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xdvr1 vr1       en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
 * ------------------------------------------------------------------
@@ -55,7 +58,7 @@ xdvr1 vr1       en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 * A PMOS from VIN with its gate low would hold VIN gate to source.
 xmsu  st        nb        en_h      en_h      sg13_hv_pmos w=0.5u l=100u ng=1     ; 0.1 to 0.2 uA from en_h
 xmsd  st        vr        vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
-xmsr  st        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xmsr  st        en_b      vl6       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xmsi  pb        st        nb        vss       sg13_hv_nmos w=0.5u l=2u   ng=1     ; small, limits overshoot
 
 * ------------------------------------------------------------------

@@ -8,9 +8,14 @@
 * ------------------------------------------------------------------
 * The reference current needs VAON. vg sits on four diodes, or near
 * VIN at low supply, and vcl follows one threshold below it.
-xmref pm        vaon      vss       vss       sg13_hv_nmos w=0.5u l=100u ng=1     ; tens of nA from VAON
+* Without VAON pm rests near VIN while vaon and vg are at VSS, so the
+* reference and its mirror output each have a cascode: the NMOS's gate
+* on VIN, the PMOS's on nv, which is high only while VAON is absent.
+xmref nr        vaon      vss       vss       sg13_hv_nmos w=0.5u l=100u ng=1     ; tens of nA from VAON
+xmcr  pm        vin       nr        vss       sg13_hv_nmos w=1u   l=0.6u ng=1
 xmpm  pm        pm        vin       vin       sg13_hv_pmos w=1u   l=2u   ng=1
-xmpg  vg        pm        vin       vin       sg13_hv_pmos w=1u   l=2u   ng=1
+xmpg  np        pm        vin       vin       sg13_hv_pmos w=1u   l=2u   ng=1
+xmcp  vg        nv        np        vin       sg13_hv_pmos w=1u   l=0.5u ng=1
 
 * gate clamp
 xmd4  vg        vg        vg3       vss       sg13_hv_nmos w=1u   l=1u   ng=1
@@ -19,7 +24,12 @@ xmd2  vg2       vg2       vg1       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xmd1  vg1       vg1       vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
 * follower and bleed
-xmfol vin       vg        vcl       vcl       sg13_hv_nmos w=10u  l=0.6u ng=1     ; isolated p-well, body on vcl
+* The cascode shares the follower's well. With VAON absent its body is
+* at VSS and its threshold high, so the follower's drain rests about a
+* volt below VIN. With VAON present its body is on vcl and it costs
+* little headroom.
+xmcf  vin       vin       nf        vcl       sg13_hv_nmos w=10u  l=0.6u ng=1     ; isolated p-well, body on vcl
+xmfol nf        vg        vcl       vcl       sg13_hv_nmos w=10u  l=0.6u ng=1     ; isolated p-well, body on vcl
 xmbl  vcl       vaon      vss       vss       sg13_hv_nmos w=0.5u l=100u ng=1
 
 * ------------------------------------------------------------------

@@ -104,4 +104,11 @@ xmx2 xb  xb  xa  xa  sg13_hv_pmos w=0.5u l=20u ng=1
 xmx3 xen xen xb  xb  sg13_hv_pmos w=0.5u l=20u ng=1
 xmxn xen en_h vss vss sg13_hv_nmos w=1u l=0.6u ng=1
 xmpo eo_s xen vss vss sg13_hv_nmos w=2u l=1u ng=1
+
+* pd sink while EN_H is low
+* With the bias off pd leaks up to 0.2 V below VIN while vpark, bias and
+* vcasc sit near VSS, which put 3.3 to 3.4 V on the mirror and the
+* cascode at VIN 3.6 V. A weak sink from xen opens the mirror a little,
+* and xmik's share lifts vcasc and with it the cascode's gate.
+xmps pd xen vss vss sg13_hv_nmos w=0.5u l=20u ng=1
 .ends sum_drv

@@ -248,6 +248,21 @@ foreach {net x} $drops {
 }
 
 #------------------------------------------------------------------------------
+# pd sink, 20 um long, in its own p-tap ring right of the small NMOS
+#------------------------------------------------------------------------------
+# Its buses run on at the heights of the small NMOS buses, beyond their
+# drops.
+set xs 175.0
+drawing::wired_mos sg13_hv_nmos xmps $xs $yn 0.5 20 0.0 -1.0 -15.5
+wire 0.0 [expr {$xs - 10.4}] 199.4
+wire -1.0 141.0 [expr {$xs + 10.4}]
+wire -15.5 [expr {$xs - 0.2}] 197.9
+drawing::column 199.0 0.8 {-31.5 0.0}
+drawing::column 197.5 0.8 {-34.5 -15.5}
+drawing::ptap_ring 163.0 -14.3 187.0 -2.0
+drawing::ring_to_bus 163.0 -2.0 -1.0
+
+#------------------------------------------------------------------------------
 # Resistors and the cascode bias diode
 #------------------------------------------------------------------------------
 # rk 192 um as eight 24 um bars, rho 385 um as ten 38.5 um bars, both on
