@@ -18,7 +18,8 @@ xrl3  vl2       vl3       vss                 rhigh        w=0.5u l=400u
 xrl4  vl3       vl4       vss                 rhigh        w=0.5u l=400u
 xrl5  vl4       vl5       vss                 rhigh        w=0.5u l=400u
 xrl6  vl5       vl6       vss                 rhigh        w=0.5u l=400u
-xrl7  vl6       vss       vss                 rhigh        w=0.5u l=400u
+xrl7  vl6       vl7       vss                 rhigh        w=0.5u l=200u
+xrl8  vl7       vss       vss                 rhigh        w=0.5u l=200u
 * holds vhi while en_b charges
 xcvhi vhi       vss                           cap_cmim     w=12u  l=12u
 
@@ -29,9 +30,11 @@ xmneb en_b      en_h      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 * Beta multiplier
 * ------------------------------------------------------------------
 * one switch under both branches, so its drop cancels in I*R
-* While EN is low pb leaks to about 0.25 V below VIN. nb, vr and st are
-* then held at vl6 (0.1 VIN) rather than VSS, which keeps the mirror's
-* gates under 3.3 V to those nodes at VIN 3.6 V.
+* With EN low pb leaks up to only 0.25 V below VIN. nb and st then rest
+* on vl6 (0.1 VIN) and vr on vl7 (0.05 VIN) instead of VSS, which keeps
+* the devices between them and pb under 3.3 V at VIN 3.6 V. vr gates the
+* start-up pull-down, and on vl6 it ended the injection early and nearly
+* doubled the start time.
 xmp1  nb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
 xmp2  pb        pb        vin       vin       sg13_hv_pmos w=4u   l=4u   ng=2
 xmn1  nb        nb        src       vss       sg13_hv_nmos w=4u   l=2u   ng=1
@@ -48,7 +51,7 @@ xmnr  nb        en_b      vl6       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xmvr  vr        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
 xdv2  vr        vr        vr1       vss       sg13_hv_nmos w=0.5u l=5u   ng=1
 xdv1  vr1       vr1       vss       vss       sg13_hv_nmos w=0.5u l=5u   ng=1
-xdvr  vr        en_b      vl6       vss       sg13_hv_nmos w=1u   l=1u   ng=1
+xdvr  vr        en_b      vl7       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xdvr1 vr1       en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 
 * ------------------------------------------------------------------
@@ -92,12 +95,17 @@ xnkr  ck        en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xcck  ck        vss                           cap_cmim     w=14u  l=14u           ; about 1 us delay
 
 * inverter, clamped by en_h
-xmy1  ya        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+* The inverter and the output have cascodes on pcas like the outputs
+* above, because with EN low ya and oa are held only by leakage and can
+* rest at VSS, which put 3.3 V on a mirror device at ff_3v6_105C.
+xmy1  yd        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xmyc  ya        pcas      yd        vin       sg13_hv_pmos w=1u   l=1u   ng=1
 xny2  ya        en_h      yb        vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xny3  yb        ck        vss       vss       sg13_hv_nmos w=0.5u l=3u   ng=1
 
 * output, clamped by en_h
-xmo1  oa        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xmo1  od        pb        vin       vin       sg13_hv_pmos w=1u   l=4u   ng=1
+xmoc  oa        pcas      od        vin       sg13_hv_pmos w=1u   l=1u   ng=1
 xno2  oa        en_h      bias_ok_h vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xno3  bias_ok_h yb        vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
 xno4  bias_ok_h en_b      vss       vss       sg13_hv_nmos w=1u   l=1u   ng=1
