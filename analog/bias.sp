@@ -122,5 +122,9 @@ xwvr  vr        vss       cparasitic   c=2.3f                                   
 xwsrc src       vss       cparasitic   c=2.3f                                   ; 30 um
 xwres res       vss       cparasitic   c=1.5f                                   ; 20 um
 xwck  ck        vss       cparasitic   c=1.5f                                   ; 20 um
+xwvl6 vl6       vss       cparasitic   c=4.5f                                   ; 60 um
+xwvl7 vl7       vss       cparasitic   c=2.3f                                   ; 30 um
+xwoa  oa        vss       cparasitic   c=1.5f                                   ; 20 um
+xwya  ya        vss       cparasitic   c=1.5f                                   ; 20 um
 
 .ends bias
