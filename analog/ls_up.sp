@@ -9,13 +9,15 @@
 * The reference current needs VAON. vg sits on four diodes, or near
 * VIN at low supply, and vcl follows one threshold below it.
 * Without VAON pm rests near VIN while vaon and vg are at VSS, so the
-* reference and its mirror output each have a cascode: the NMOS's gate
-* on VIN, the PMOS's on nv, which is high only while VAON is absent.
+* reference and its mirror output each have a cascode. The NMOS's gate is
+* on VIN. The PMOS's gate is on vg1, one diode above VSS, which keeps it
+* under 3.3 V in regulation, and without VAON its source then rests a
+* threshold above VSS.
 xmref nr        vaon      vss       vss       sg13_hv_nmos w=0.5u l=100u ng=1     ; tens of nA from VAON
 xmcr  pm        vin       nr        vss       sg13_hv_nmos w=1u   l=0.6u ng=1
 xmpm  pm        pm        vin       vin       sg13_hv_pmos w=1u   l=2u   ng=1
 xmpg  np        pm        vin       vin       sg13_hv_pmos w=1u   l=2u   ng=1
-xmcp  vg        nv        np        vin       sg13_hv_pmos w=1u   l=0.5u ng=1
+xmcp  vg        vg1       np        vin       sg13_hv_pmos w=1u   l=0.5u ng=1
 
 * gate clamp
 xmd4  vg        vg        vg3       vss       sg13_hv_nmos w=1u   l=1u   ng=1
