@@ -51,7 +51,7 @@ VAON.
 | CLK | in | VAON | 1 MHz calibration clock |
 | EN | in | VAON | enable, asynchronous, active high |
 | VOUT | out | 1.2 V | 50 uA to 5 mA, with 1 nF cap_cmim |
-| READY | out | VAON | high 25 us after EN, once calibrated and the soft start is over |
+| READY | out | VAON | high 27.5 to 28.5 us after EN (ready_time), once calibrated and the soft start is over |
 | TRIM[4:0] | out | VAON | trim code, for test |
 
 ## 3. Results
@@ -59,10 +59,9 @@ VAON.
 The figures below come from the `.ci/run` of commit 6c9b94e on a clean
 clone (`signoff run`), in which ea, trim_dac, ffa and sum_drv were
 simulated from their extracted layouts and the other blocks from their
-schematics (source "extracted" below). The gate-stress rows come from a
-`signoff sim` run after the scan's reading of symmetric devices was
-mended, at commit 09bdff8. Rows marked pending are
-listed in `signoff/pending` with their reason.
+schematics (source "extracted" below). The gate-stress rows come from
+`signoff sim gate_stress` at VIN 3.6 V at commit e031d16. Rows marked
+pending are listed in `signoff/pending` with their reason.
 
 | Row | Limit | tt_3v3_27C | ss_2v7_m40C | ff_3v6_105C | Source |
 |---|---|---|---|---|---|
@@ -96,12 +95,19 @@ block's own row is in section 8 of the design review.
 | cal_op_newton, psr_op_newton, loop_op_newton | 0 | 0 | 0 | 0 | extracted, cal, psr, loop, 6c9b94e |
 | psr_1meg_mismatch, 30 samples, worst / mean (dB) | >= 30 | 37.79 / 39.10 | | | extracted, psr, 6c9b94e |
 | bias_gate_headroom, worst (V) | >= 0.3 | | 0.46 | | schematic, bias_op, 6c9b94e |
-| gate_stress_hv / vaon_off at 3.6 V (V) | <= 3.3 | 2.84 / 2.81 | | 2.86 / 3.04 | extracted, gate_stress, 09bdff8 |
-| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 | extracted, gate_stress, 09bdff8 |
+| gate_stress_hv / vaon_off at 3.6 V (V), pending | <= 3.3 | 3.59 / 3.59 | | 3.58 / 3.58 | extracted, gate_stress, e031d16 |
+| gate_stress_lv at 3.6 V (V) | <= 1.65 | 1.20 | | 1.32 | extracted, gate_stress, e031d16 |
 
 A blank cell is a corner where the row is not run or, for a row given
 as its worst, not the worst. The model, logic-bench and flow rows are
-not built yet and are in `signoff/pending`. The EA's drawn mirror wiring
+not built yet and are in `signoff/pending`. The gate-stress rows are
+read at 27 C (tt) and 105 C (ff) only. gate_stress_hv and
+gate_stress_vaon_off are unmet: with EN low, and with VAON absent, the
+pass device holds VIN from gate to drain over the discharged VOUT, and
+every other hv device is within 3.22 V at those temperatures. At -40 C with VIN at 3.6 V,
+gate_stress_hv also fails while regulating: ls_up's clamp pull-down xmkg
+holds 3.42 V from gate to drain (signoff sim gate_stress at tt, -40 C,
+e031d16). The EA's drawn mirror wiring
 costs about 3 dB of rejection at 1 MHz against its schematic (design
 note 10.9), so psr_1meg misses its stretch aim of 40 dB at tt and ff.
 The FFA adds only 1 to 2 dB at 1 MHz (design review R22).
