@@ -103,14 +103,15 @@ as its worst, not the worst. The model, logic-bench and flow rows are
 not built yet and are in `signoff/pending`. The gate-stress rows are
 read at 27 C (tt) and 105 C (ff) only. gate_stress_hv and
 gate_stress_vaon_off are unmet: with EN low, and with VAON absent, the
-pass device holds VIN from gate to drain over the discharged VOUT, and
-every other hv device is within 3.22 V at those temperatures. At -40 C with VIN at 3.6 V,
+pass device holds VIN from gate to drain over the discharged VOUT. At
+those temperatures every other hv device is within 3.22 V with EN low,
+with VAON absent and while regulating. At -40 C with VIN at 3.6 V,
 gate_stress_hv also fails while regulating: ls_up's clamp pull-down xmkg
 holds 3.42 V from gate to drain (signoff sim gate_stress at tt, -40 C,
-e031d16). The EA's drawn mirror wiring
-costs about 3 dB of rejection at 1 MHz against its schematic (design
-note 10.9), so psr_1meg misses its stretch aim of 40 dB at tt and ff.
-The FFA adds only 1 to 2 dB at 1 MHz (design review R22).
+e031d16). The EA's drawn mirror wiring costs about 3 dB of rejection
+at 1 MHz against its schematic (design note 10.9), so psr_1meg misses
+its stretch aim of 40 dB at tt and ff. The FFA adds only 1 to 2 dB at
+1 MHz (design review R22).
 
 ## 4. Tools and set-up
 
